@@ -1,0 +1,1 @@
+"""Our own layout checks, run beside signoff."""

@@ -1,0 +1,1 @@
+"""Device primitives and cells, drawn with klayout.db."""

@@ -1,0 +1,88 @@
+"""pfet_01v8 rows of gate fingers with contacted source and drain stripes."""
+
+from __future__ import annotations
+
+import dataclasses
+
+import klayout.db as db
+
+from .. import tech
+from .geometry import cuts, fit, rect, snap
+
+LICON = tech.CUTS["licon"]["size"]
+MCON = tech.CUTS["mcon"]["size"]
+MCON_PITCH = MCON + tech.CUTS["mcon"]["space"]
+STRIPE_MET1 = 0.26  # wide enough for via1 with its 0.055 side enclosure
+BAR_HEIGHT = LICON + 2 * tech.POLY_LICON_END
+# Gap between two rows that share a gate bar: poly licon to p+ diff on both sides
+ROW_GAP = snap(2 * tech.POLY_LICON_PDIFF + LICON)
+
+
+def pitch(length: float) -> float:
+    return snap(length + 2 * tech.LICON_GATE + LICON)
+
+
+@dataclasses.dataclass
+class Row:
+    diff: db.DBox
+    stripes: list[tuple[str, db.DBox]]      # net and met1 box of each stripe, left to right
+    gates: list[db.DBox]                    # poly of each finger over the row
+
+
+def draw_row(cell: db.Cell, x0: float, y0: float, width: float, length: float, nets: list[str],
+             poly_below: float, poly_above: float) -> Row:
+    """One diffusion row; stripe k is centred at x0 + k * pitch and carries nets[k].
+
+    The gates reach `poly_below` under and `poly_above` over the diffusion, so
+    they run into the gate bars that the caller draws.
+    """
+    step = pitch(length)
+    end = tech.LICON_GATE + LICON / 2 + tech.DIFF_LICON + 0.025
+    diff = rect(cell, "diff", x0 - end, y0, x0 + (len(nets) - 1) * step + end, y0 + width)
+
+    # contacts down each stripe
+    span = width - 2 * tech.DIFF_LICON_END
+    count, offset = fit(span, LICON, tech.CUTS["licon"]["space"])
+    if count < 1:
+        raise ValueError(f"finger width {width} um holds no contact")
+    first = y0 + tech.DIFF_LICON_END + offset
+    last = first + (count - 1) * (LICON + tech.CUTS["licon"]["space"]) + LICON
+    stripes = []
+    for k, net in enumerate(nets):
+        x = x0 + k * step
+        cuts(cell, "licon", db.DBox(x - LICON / 2, first, x + LICON / 2, last))
+        li = rect(cell, "li", x - LICON / 2, first - tech.LI_LICON_END, x + LICON / 2, last + tech.LI_LICON_END)
+        mcons, mcon_offset = fit(li.height(), MCON, tech.CUTS["mcon"]["space"])
+        low = li.bottom + mcon_offset
+        high = low + (mcons - 1) * MCON_PITCH + MCON
+        cuts(cell, "mcon", db.DBox(x - MCON / 2, low, x + MCON / 2, high))
+        metal = rect(cell, "met1", x - STRIPE_MET1 / 2, low - 0.06, x + STRIPE_MET1 / 2, high + 0.06)
+        stripes.append((net, metal))
+
+    # gate fingers
+    gates = []
+    for k in range(len(nets) - 1):
+        x = x0 + (k + 0.5) * step
+        gates.append(rect(cell, "poly", x - length / 2, y0 - poly_below, x + length / 2, y0 + width + poly_above))
+    return Row(diff, stripes, gates)
+
+
+def draw_gate_bar(cell: db.Cell, x1: float, x2: float, y: float) -> db.DBox:
+    """Poly bar centred on `y` from x1 to x2, contacted along its length up to met1."""
+    half = BAR_HEIGHT / 2
+    rect(cell, "poly", x1, y - half, x2, y + half)
+    count = cuts(cell, "licon", db.DBox(x1 + tech.POLY_LICON_END, y - LICON / 2, x2 - tech.POLY_LICON_END, y + LICON / 2))
+    if count < 1:
+        raise ValueError("gate bar too short for a contact")
+    inner = db.DBox(x1 + tech.POLY_LICON_END, y - LICON / 2, x2 - tech.POLY_LICON_END, y + LICON / 2)
+    used = fit(inner.width(), LICON, tech.CUTS["licon"]["space"])
+    left = inner.left + used[1]
+    right = left + (used[0] - 1) * (LICON + tech.CUTS["licon"]["space"]) + LICON
+    rect(cell, "npc", left - tech.NPC_LICON, y - LICON / 2 - tech.NPC_LICON,
+         right + tech.NPC_LICON, y + LICON / 2 + tech.NPC_LICON)
+    li = rect(cell, "li", left - tech.LI_LICON_END, y - LICON / 2, right + tech.LI_LICON_END, y + LICON / 2)
+    mcons, offset = fit(li.width(), MCON, tech.CUTS["mcon"]["space"])
+    low = li.left + offset
+    high = low + (mcons - 1) * MCON_PITCH + MCON
+    cuts(cell, "mcon", db.DBox(low, y - MCON / 2, high, y + MCON / 2))
+    return rect(cell, "met1", low - 0.06, y - MCON / 2 - 0.03, high + 0.06, y + MCON / 2 + 0.03)

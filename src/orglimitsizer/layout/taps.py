@@ -1,0 +1,101 @@
+"""N-tap and p-tap guard rings, contacted all the way round."""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from .. import tech
+from . import via_stack
+from .geometry import fit, rect, snap
+
+LICON = tech.CUTS["licon"]["size"]
+LICON_PITCH = LICON + tech.CUTS["licon"]["space"]
+MCON = tech.CUTS["mcon"]["size"]
+MCON_PITCH = MCON + tech.CUTS["mcon"]["space"]
+
+
+def _frame(cell: db.Cell, name: str, outer: db.DBox, width: float) -> list[db.DBox]:
+    sides = [
+        db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + width),
+        db.DBox(outer.left, outer.top - width, outer.right, outer.top),
+        db.DBox(outer.left, outer.bottom, outer.left + width, outer.top),
+        db.DBox(outer.right - width, outer.bottom, outer.right, outer.top),
+    ]
+    return [rect(cell, name, box.left, box.bottom, box.right, box.top) for box in sides]
+
+
+def _squares_round(cell: db.Cell, name: str, centre: db.DBox, size: float, pitch: float):
+    """Cuts of `size` centred on the rectangle path `centre`, corners included."""
+    half = size / 2
+    space = pitch - size
+    for y in (centre.bottom, centre.top):
+        count, offset = fit(centre.width() + size, size, space)
+        for i in range(count):
+            x = centre.left - half + offset + i * pitch
+            rect(cell, name, x, y - half, x + size, y + half)
+    span_low = centre.bottom + half + space
+    span_high = centre.top - half - space
+    count, offset = fit(span_high - span_low, size, space)
+    for x in (centre.left, centre.right):
+        for i in range(count):
+            y = span_low + offset + i * pitch
+            rect(cell, name, x - half, y, x + half, y + size)
+
+
+def draw_ring(cell: db.Cell, inner: db.DBox, width: float, kind: str) -> dict:
+    """A closed tap ring around `inner`; kind "n" (n-tap, nsdm) or "p" (p-tap, psdm).
+
+    Returns the outer box of the tap and the four met1 sides.
+    """
+    if width < LICON + 2 * tech.DIFF_LICON:
+        raise ValueError(f"tap ring of {width} um cannot hold a contact")
+    implant = {"n": "nsdm", "p": "psdm"}[kind]
+    outer = db.DBox(snap(inner.left - width), snap(inner.bottom - width),
+                    snap(inner.right + width), snap(inner.top + width))
+    _frame(cell, "tap", outer, width)
+    grown = outer.enlarged(tech.IMPLANT_DIFF, tech.IMPLANT_DIFF)
+    _frame(cell, implant, grown, width + 2 * tech.IMPLANT_DIFF)
+
+    # contacts and li on the centre line
+    half = width / 2
+    centre = db.DBox(outer.left + half, outer.bottom + half, outer.right - half, outer.top - half)
+    _squares_round(cell, "licon", centre, LICON, LICON_PITCH)
+    # li and met1 cover their cuts with the one-axis margin on every side, so the corner cuts pass too
+    li_width = LICON + 2 * tech.LI_LICON_END
+    _frame(cell, "li", centre.enlarged(li_width / 2, li_width / 2), li_width)
+
+    # met1 over the li
+    _squares_round(cell, "mcon", centre, MCON, MCON_PITCH)
+    met1_width = max(MCON + 2 * tech.CUTS["mcon"]["above"][1], via_stack.minimum_side("via1"))
+    metal = _frame(cell, "met1", centre.enlarged(met1_width / 2, met1_width / 2), met1_width)
+    return {"outer": outer, "met1": metal}
+
+
+def draw_strip(cell: db.Cell, x1: float, x2: float, y: float, width: float, kind: str,
+               implant_margin: float | None = None) -> db.DBox:
+    """A straight tap strip centred on `y`, contacted along its length; returns its met1."""
+    implant = {"n": "nsdm", "p": "psdm"}[kind]
+    margin = tech.IMPLANT_DIFF if implant_margin is None else implant_margin
+    half = width / 2
+    tap = rect(cell, "tap", x1, y - half, x2, y + half)
+    rect(cell, implant, x1 - margin, y - half - margin, x2 + margin, y + half + margin)
+
+    # contacts with the tap's end margin along the strip
+    count, offset = fit(tap.width() - 2 * tech.TAP_LICON_END, LICON, LICON_PITCH - LICON)
+    if count < 1:
+        raise ValueError("tap strip too short for a contact")
+    left = x1 + tech.TAP_LICON_END + offset
+    right = left + (count - 1) * LICON_PITCH + LICON
+    for i in range(count):
+        x = left + i * LICON_PITCH
+        rect(cell, "licon", x, y - LICON / 2, x + LICON, y + LICON / 2)
+    li = rect(cell, "li", left - tech.LI_LICON_END, y - LICON / 2, right + tech.LI_LICON_END, y + LICON / 2)
+
+    count, offset = fit(li.width(), MCON, MCON_PITCH - MCON)
+    low = li.left + offset
+    for i in range(count):
+        x = low + i * MCON_PITCH
+        rect(cell, "mcon", x, y - MCON / 2, x + MCON, y + MCON / 2)
+    high = low + (count - 1) * MCON_PITCH + MCON
+    return rect(cell, "met1", low - tech.CUTS["mcon"]["above"][1], y - MCON / 2 - tech.CUTS["mcon"]["above"][0],
+                high + tech.CUTS["mcon"]["above"][1], y + MCON / 2 + tech.CUTS["mcon"]["above"][0])

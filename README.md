@@ -1,0 +1,64 @@
+# orglimitsizer
+
+orglimitsizer is a Python sizing tool for current-limit loops on SKY130 1.8 V
+devices, and the block it is proved on: `ols_limiter`, a PMOS high-side domain
+switch with a closed-loop 50 mA current limiter that must stay stable into
+shorts through 0 to 20 uH and hold its limit under supply ripple.
+
+One parameter set (`design/limiter.params.toml`) drives three writers that
+share no code path: the layout (klayout.db, with our own device primitives),
+the SPICE netlist (from the parameters alone, never read back from the layout)
+and the LEF (an abstract of the layout just written). The design itself is
+described in `doc/design.rst`, and the review that shaped it in
+`doc/design_review.rst`.
+
+## Set-up
+
+On a fresh machine with the tools below, two commands do everything:
+
+    make          # build every view (GDS, SPICE, LEF) into build/ and run sign-off
+    make test     # every test, then signoff run
+
+`make` creates a virtual environment in `.venv` with the Python packages the
+project imports (pint, klayout, numpy, and pytest for the tests).
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC (KLayout deck and Magic), LVS (Magic and Netgen), extraction, and our benches held to the specification table |
+| ngspice | the benches, run by `signoff` |
+| Magic, Netgen, KLayout | run by `signoff` |
+| Python 3.11 or later | the generator, our own checks and the tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/limiter.toml` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, the one list of what is not met yet and of every part of
+the brief that is not built yet. CI prints that list on every run.
+
+The sizer's packages (numpy, scipy, sympy or lcapy, optuna) are added when the
+sizer is built. Every package the project imports so far is served by PyPI.
+
+## Specification
+
+The corners, the load set and every row of the specification table are locked
+in `signoff/limiter.limits.toml`, an exact copy of the lead's locked file. It
+is made with this command, run from the project's root, and never edited:
+
+    cp ../shared/lock/signoff/limiter.limits.toml signoff/limiter.limits.toml
+
+`signoff run` compares the copy with the locked file itself.
+
+## Folders
+
+| Path | Holds |
+|---|---|
+| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`) |
+| `design/` | parameter sets |
+| `benches/` | ngspice decks, one per bench |
+| `signoff/` | `limiter.toml`, the locked limits copy, `pending` |
+| `doc/` | design description, design review table |
+| `tests/` | pytest; our own inputs in `tests/cases/`, fault patches in `tests/faults/` |
+
+Built files go to `build/` and are never committed, nor are GDS, waveforms or
+extraction output.
