@@ -5,9 +5,13 @@ PY := $(VENV)/bin/python
 PARAMS := design/limiter.params.toml
 CONFIG := signoff/limiter.toml
 SOURCES := $(shell find src -name '*.py') $(PARAMS)
+
+# The package is installed in editable mode, which points at the tree it was
+# installed from. A copy of the project (a fault run) must use its own source.
+export PYTHONPATH := $(CURDIR)/src
 VIEWS := build/gds/ols_power.gds build/spice/ols_power.spice build/lef/ols_power.lef
 
-.PHONY: all venv views signoff test pytest rings pending clean
+.PHONY: all venv views signoff test pytest handcheck rings pending clean
 
 all: views signoff
 
@@ -36,13 +40,19 @@ signoff: views pending
 	signoff run $(CONFIG)
 
 pytest: $(PY)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -m "not after_signoff" tests
+
+# tests that hold the figures of the last sign-off run against our own hand calculations
+handcheck: $(PY)
+	$(PY) -m pytest -q -m after_signoff tests
 
 test: views
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "stage sign-off: $$(( $$(date +%s) - start )) s"; test $$status -eq 0
+	@start=$$(date +%s); $(MAKE) --no-print-directory handcheck; status=$$?; \
+	echo "stage hand checks: $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
 clean:
 	rm -rf build
