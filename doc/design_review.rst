@@ -10,7 +10,8 @@ fixed before layout started, and no limit of the specification was eased.
 The first table holds the findings of that review (the design review of the
 first plan, findings 1 to 7 and its smaller corrections). The second holds the
 cases of the second review of the plan, which concern parts that are not built
-yet, and the review of the rules we added for them. A covering test that does
+yet, and the third the faults that two further reviewers found in the rules we
+added for those cases. A covering test that does
 not exist yet names the step of the plan's order of work that builds it; every
 such test also stands as a row in ``signoff/pending``.
 
@@ -95,10 +96,10 @@ Cases of the second review
 --------------------------
 
 These cases were found by reading the plan and the specification. Each was
-worked through by hand against the plan; the parts they concern are not built
+worked through by hand against the plan. The parts they concern are not built
 yet, so the rule each needs is written into the description of the part in
-``doc/design.rst`` and the case stands in ``signoff/pending`` until its bench
-exists.
+``doc/design.rst`` (Rules for the parts not built yet), and the case stands in
+``signoff/pending`` until its bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -113,9 +114,10 @@ exists.
        10 us after VIN with no current in M1, M2 or the amplifier. That is the
        state of finding 1, which overshot by 150 to 500%. Held for the plan.
      - Blocks the overshoot row for a late bias, which no bench showed.
-     - GATE is held at VIN while IBIAS is absent, and the hold of at least
-       5 RF CF starts when M2's gate has reached its operating level, not when
-       VIN comes up.
+     - The hold of at least 5 RF CF is counted from the moment M2's gate has
+       settled, not from VIN. Without IBIAS only a weak bias-free pull-up acts
+       on GATE, and when the bias arrives the strong hold waits until GATE is
+       near VIN (rows A1 to A3 below give the reasons).
      - A ``powerup`` bench with VIN, IBIAS and EN arriving in each order into
        the hard short. Not built yet: step 2.
    * - B. Turn-off pulls GATE to VIN while current still flows. After the IREF
@@ -125,8 +127,9 @@ exists.
        DCL clamps only near -0.7 V. Held for the plan.
      - Fails the ``turnoff_undershoot`` row for about 30% of parts and for
        loads below the limit.
-     - After the ramp, GATE rises to VIN at a limited rate of about
-       0.1 V/us instead of being switched.
+     - Once the sensed current has fallen below about 4 mA after the ramp,
+       GATE is released by a current of at most 1 uA (about 0.3 V/us)
+       instead of being switched.
      - ``short`` bench with a 3-sigma amplifier offset and a turn-off bench
        with a 90 ohm load through 20 uH. Not built yet: step 2.
    * - C. Selecting REF on the test mux during a short shares charge between
@@ -138,3 +141,53 @@ exists.
        amplifier does not use.
      - A mux bench that selects the channel with a discharged 10 pF pad while
        the limit holds a hard short. Not built yet: step 7.
+
+Review of the added rules
+-------------------------
+
+The rules written for cases A to C change the plan, so each version went to a
+reviewer who had no part in it and was given only the requirements, the plan
+and the rules. Both reviewers worked with single kit devices and stand-in
+circuits (an ideal or behavioural amplifier, hold and pull-up), because none of
+the control half exists. The rules in ``doc/design.rst`` take in every fault
+below. They have not been reviewed again in that form, which the row
+``review:amendments`` in ``signoff/pending`` keeps open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1. The first form of rule A held GATE at VIN by a switch whenever IBIAS
+       was absent. Losing IBIAS while the limit holds a short through 20 uH
+       then cuts the switch hard: VOUT fell to -0.49 to -0.81 V over the
+       corners in the reviewer's stand-in runs.
+     - Fails the ``turnoff_undershoot`` row whenever IBIAS falls with EN.
+     - Without IBIAS only a bias-free weak pull-up of at most 0.1 uA acts on
+       GATE, and IBIAS must stay present for 25 us after EN falls.
+     - ``powerup`` bench, departure orders. Not built yet: step 2.
+   * - A2. The weak pull-up, left on while the bias is present, is a standing
+       current into GATE that the amplifier can only absorb by an input offset
+       of 1.1 to 4.4 mV, which moves the limit by 3 to 12% over the corners.
+     - Blocks the ``limit`` row.
+     - The weak pull-up is switched off whenever the bias is present.
+     - Row ``limit`` (step 2).
+   * - A3. A bias that returns after a dropout engaged the strong hold while
+       the switch still carried the short's current, cutting it hard: -0.61 to
+       -0.83 V for a return 5 us after the loss.
+     - Fails the ``turnoff_undershoot`` row after any bias dropout.
+     - On bias arrival the amplifier's output and the strong hold stay off
+       until a comparator shows GATE within a small margin of VIN.
+     - ``powerup`` bench with IBIAS dropouts of 5, 15 and 40 us. Not built
+       yet: step 2.
+   * - B1. Rule B stated a release of about 0.1 V/us for 1 uA; MP's gate
+       capacitance near threshold makes it 0.3 V/us. Releasing from 5 mA or
+       more fails the row, so "once the loop has settled" must be defined.
+     - Wrong figure, and a condition the ``turnoff_undershoot`` row depends
+       on.
+     - The figure is corrected, and the release starts once VIN - SNS is
+       below 3 mV (about 4 mA).
+     - ``short`` bench with a 3-sigma offset (step 2).

@@ -101,3 +101,34 @@ class Placed:
 
     def shapes(self, terminal: str, metal: str | None = None) -> list[db.DBox]:
         return [box for layer_name, box in self.terminals[terminal] if metal in (None, layer_name)]
+
+
+def cut_blocks(cell: db.Cell, name: str, box: db.DBox, *, per_side: int = 3) -> int:
+    """Fill `box` with square blocks of up to per_side x per_side cuts; returns the count.
+
+    Magic's resistance extraction lumps a merged cut array into one node and
+    treats the metals above and below it as a single sheet, so a long overlap
+    filled with one array extracts as one metal. Blocks a gap apart that Magic
+    does not merge keep stacked metal sharing the current.
+    """
+    size = tech.CUTS[name]["size"]
+    space = tech.CUTS[name]["space"]
+    gap = snap_up(2 * space + 0.02)
+    total = 0
+    spans = []
+    for span in (box.width(), box.height()):
+        count, _ = fit(span, size, space)
+        side = min(per_side, count)
+        if side == 0:
+            return 0
+        block = side * size + (side - 1) * space
+        blocks = max(1, int((span + gap) // (block + gap)))
+        used = blocks * block + (blocks - 1) * gap
+        spans.append((side, block, blocks, snap_down((span - used) / 2)))
+    (nx, bx, mx, ox), (ny, by, my, oy) = spans
+    for i in range(mx):
+        for j in range(my):
+            x = box.left + ox + i * (bx + gap)
+            y = box.bottom + oy + j * (by + gap)
+            total += cuts(cell, name, db.DBox(x, y, x + bx, y + by))
+    return total

@@ -3,8 +3,8 @@
 The cell is one column. From the bottom: the clamp diode, the VOUT bus, the
 switch array in its rings, a routing channel, the RP/RS bank, the RREF bank
 and CREF. Sources leave the array upwards into the RP bank, drains leave
-downwards into the VOUT bus. GATE, SNS, REF, VIN, VSS and VOUT are pinned on
-the left edge, where ols_ctrl sits.
+downwards into the VOUT bus. GATE, SNS, REF, VIN and VSS are pinned on the
+left edge, where ols_ctrl sits, and VOUT in the middle of its bus.
 """
 
 from __future__ import annotations
@@ -19,7 +19,7 @@ from .geometry import Drawn, label, rect, snap
 NAME = "ols_power"
 CHANNEL = 4.0             # between the outer ring and the RP bank
 BANK_GAP = 4.0            # between the RP bank and the RREF bank, holds the Kelvin wire
-VOUT_BUS = 4.0
+VOUT_BUS = 10.0
 BUS_GAP = 1.0
 PIN = 1.0
 WIRE = 1.0
@@ -166,8 +166,9 @@ def draw(layout: db.Layout, power: Power) -> Drawn:
     vin_pin = db.DBox(vin_left.left, bank_box.center().y - PIN, vin_left.left + PIN, bank_box.center().y + PIN)
     label(cell, "met3", "VIN", vin_pin)
 
-    rect(cell, "met3", left_edge, vout.bottom, vout.left, vout.top)
-    label(cell, "met3", "VOUT", db.DBox(left_edge, vout.bottom, left_edge + PIN, vout.top))
+    # VOUT is pinned at the middle of its bus, under the array, where the drain current gathers
+    middle = vout.center()
+    label(cell, "met3", "VOUT", db.DBox(middle.x - PIN, middle.y - PIN, middle.x + PIN, middle.y + PIN))
 
     # VSS: the clamp's anode ring joins the p-ring across the VOUT bus on met2
     anode_top = clamp_at.shapes("anode")[1]

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import tech
 from ..params import Power, ResistorUnit
-from .geometry import Drawn, cuts, fit, layer, put, rect, snap
+from .geometry import Drawn, cut_blocks, cuts, fit, layer, put, rect, snap
 
 UNIT_CELL = "ols_res_unit"
 RP_RS_CELL = "ols_rp_rs"
@@ -24,6 +24,8 @@ BAR = 4.0
 LEAD = 2.0
 ROW_GAP = 0.30
 STRAP = 1.0
+STRAP4 = 4.0
+STRAP4_SPACE = tech.WIDE_SPACE["met4"]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -127,7 +129,7 @@ def _vias(cell: db.Cell, cut: str, region: db.Region):
     for box in _boxes(layout, region):
         inner = box.enlarged(-margin, -margin)
         if inner.width() >= rule["size"] and inner.height() >= rule["size"]:
-            cuts(cell, cut, inner)
+            cut_blocks(cell, cut, inner)
 
 
 def _insert(cell: db.Cell, name: str, region: db.Region):
@@ -294,6 +296,18 @@ def draw_rp_rs(layout: db.Layout, params: Power) -> Drawn:
     _insert(cell, "met2", _region(layout, leads))
     for pad, lead in ((vin_s_pad, vin_s_lead), (sns_pad, sns_lead)):
         _vias(cell, "via1", _region(layout, [pad & lead]))
+
+    # met4 straps across the stripes, sp and vin in turn, so no unit is fed
+    # only along the length of its stripe
+    count = int((x_end - x_units + STRAP4_SPACE) // (STRAP4 + STRAP4_SPACE))
+    count -= count % 2
+    spare = (x_end - x_units) - count * STRAP4 - (count - 1) * STRAP4_SPACE
+    for index in range(count):
+        net = "sp" if index % 2 == 0 else "vin"
+        x1 = snap(x_units + spare / 2 + index * (STRAP4 + STRAP4_SPACE))
+        reach = metal3[net].bbox().to_dtype(layout.dbu)
+        strap = rect(cell, "met4", x1, reach.bottom, x1 + STRAP4, reach.top)
+        _vias(cell, "via3", metal3[net] & _region(layout, [strap]))
 
     # Terminals
     drawn = Drawn(cell)

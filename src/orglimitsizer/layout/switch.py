@@ -13,7 +13,7 @@ import klayout.db as db
 from .. import tech
 from ..params import Power
 from . import pfet, taps, via_stack
-from .geometry import Drawn, cuts, rect, snap
+from .geometry import Drawn, cut_blocks, cuts, rect, snap
 
 STRAP_SPLIT = 0.30        # between the drain and source met2 straps of a row
 STRAP_MARGIN = 0.20       # strap edge inside the row's diffusion
@@ -170,8 +170,8 @@ def draw(layout: db.Layout, power: Power, name: str = "ols_power_switch") -> Dra
                 crossing = strap3 & strap
                 margin = via_stack.inset("via2")
                 if min(crossing.width(), crossing.height()) >= via_stack.minimum_side("via2"):
-                    cuts(cell, "via2", db.DBox(crossing.left + margin, crossing.bottom + margin,
-                                              crossing.right - margin, crossing.top - margin))
+                    cut_blocks(cell, "via2", db.DBox(crossing.left + margin, crossing.bottom + margin,
+                                                    crossing.right - margin, crossing.top - margin))
             drawn.add(net, "met3", strap3)
 
     return drawn

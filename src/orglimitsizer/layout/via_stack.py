@@ -5,7 +5,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from .. import tech
-from .geometry import cuts, put
+from .geometry import cut_blocks, put
 
 
 def inset(cut: str) -> float:
@@ -36,7 +36,7 @@ def draw(cell: db.Cell, box: db.DBox, bottom: str, top: str, *, metals: bool = T
             cut = tech.CUT_BELOW[metal]
             margin = inset(cut)
             inner = db.DBox(box.left + margin, box.bottom + margin, box.right - margin, box.top - margin)
-            counts[cut] = cuts(cell, cut, inner) if inner.width() > 0 and inner.height() > 0 else 0
+            counts[cut] = cut_blocks(cell, cut, inner) if inner.width() > 0 and inner.height() > 0 else 0
             if counts[cut] == 0:
                 raise ValueError(f"{cut} does not fit in {box}")
     return counts
