@@ -44,7 +44,7 @@ pytest: $(PY)
 
 # tests that hold the figures of the last sign-off run against our own hand calculations
 handcheck: $(PY)
-	$(PY) -m pytest -q -m after_signoff tests
+	$(PY) -m pytest -q -s -m after_signoff tests
 
 test: views
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \

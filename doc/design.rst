@@ -134,6 +134,70 @@ The RS and RREF tops meet at one point of the VIN bus (the Kelvin point at the
 top of the RS lead), so a drop along the VIN bus does not reach the comparison
 of SNS with REF.
 
+Measured
+~~~~~~~~
+
+``ols_power`` is clean in the kit's DRC (KLayout deck and Magic's full rules),
+matches its netlist in LVS, and passes the LEF check. Its area is
+27,275 um2. The on-resistance below is the ``ron`` bench (10 mA from VIN to
+VOUT with GATE held at VSS) on the netlist that ``signoff`` extracts with wire
+resistance, from the sign-off run of ``make test`` on this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ron (ohm), at most 3
+     - 2.115
+     - 2.058
+     - 2.190
+     - 2.399
+     - 2.497
+     - 1.847
+     - 1.972
+
+The hand calculation in ``tests/test_ron_hand.py`` gives 1.89 ohm at tt: the
+channel of one finger from a single-device run (328.6 ohm, so 0.821 ohm for
+400 fingers), RP from a single-resistor run of the body (61.1 ohm) with two
+heads of 22 poly contacts at Magic's 152 ohm (0.759 ohm for 100 units), the
+p+ contacts of MP's stripes at Magic's 585 ohm (0.198 ohm), and the met3
+straps out of the array (0.112 ohm). Extraction is 12% higher, mostly because
+it adds spreading in the contact heads and stripes that the hand sum leaves
+out. The test holds the two within a factor of 1.3.
+
+Wire resistance in this extraction depends on how cuts are drawn. Magic lumps
+a merged cut array into one node and treats the metals above and below it as
+one sheet, so a long overlap filled with one array extracts as a single metal.
+Our via stacks and bus joints therefore use square blocks of at most 3 x 3
+cuts, spaced wider than Magic merges them, which brought the extracted metal
+close to sheet values. Each MP finger also has a licon at its middle, without
+which Magic gives a stripe about 177 ohm instead of about 24 ohm.
+
+Two figures of this extraction are known to read away from the hand values.
+CREF extracts at 5.22 pF against 5.00 pF from the model, because Magic counts
+met4 over met3 across the whole plate. The clamp diode carries about 86 ohm of
+well resistance per finger in the extraction with wire resistance, so its
+forward drop at 50 mA reads about 1.35 V instead of 0.80 V; the diode only
+matters once VOUT is already far below the turn-off undershoot limit.
+
+Known weakness of the sense copy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MS's source path carries none of the metal that MP's source current crosses
+between the VIN pin and the fingers. In this extraction that metal is about
+0.15 ohm against RP's 0.84 ohm. By our estimate it lowers the current MP
+carries for a given MS current by about 4% in saturation and 7% in triode.
+The ``limit`` bench of step 2 will measure it. The remedy we expect to use is
+a metal trim of about 200 times that resistance in MS's source path, below
+the point where SNS is tapped, which tracks the bus metal over temperature.
+
 Rules for the parts not built yet
 ---------------------------------
 

@@ -96,7 +96,7 @@ Cases of the second review
 --------------------------
 
 These cases were found by reading the plan and the specification. Each was
-worked through by hand against the plan. The parts they concern are not built
+checked against the plan with a hand calculation. The parts they concern are not built
 yet, so the rule each needs is written into the description of the part in
 ``doc/design.rst`` (Rules for the parts not built yet), and the case stands in
 ``signoff/pending`` until its bench exists.

@@ -34,9 +34,9 @@ def test_baseline_loads():
     assert limiter.power.mp.length.to("um").magnitude == pytest.approx(0.15)
 
 
-def test_baseline_says_it_was_set_by_hand():
+def test_baseline_says_the_sizer_did_not_write_it():
     first = BASELINE.read_text().splitlines()[0]
-    assert first.startswith("#") and "by hand" in first
+    assert first.startswith("#") and "without the sizer" in first
 
 
 def test_wrong_unit(data):

@@ -13,7 +13,7 @@ import klayout.db as db
 
 from .. import tech
 from ..params import Power
-from . import diode, mimcap, resistor, switch, taps, via_stack
+from . import diode, mimcap, rp_rs, rref, switch, taps, via_stack
 from .geometry import Drawn, label, rect, snap
 
 NAME = "ols_power"
@@ -39,13 +39,13 @@ def draw(layout: db.Layout, power: Power) -> Drawn:
 
     # parts
     array = switch.draw(layout, power)
-    rp_rs = resistor.draw_rp_rs(layout, power)
-    rref = resistor.draw_rref(layout, power)
+    bank_drawn = rp_rs.draw(layout, power)
+    rref_drawn = rref.draw(layout, power)
     cref = mimcap.draw(layout, power.cref)
     clamp = diode.draw(layout, power.clamp)
 
     # RP bank at the origin, switch centred on its sense lead
-    bank = rp_rs.place(cell, db.DTrans(0, 0))
+    bank = bank_drawn.place(cell, db.DTrans(0, 0))
     lead = bank.shapes("sns")[0]
     sense_line = array.terminals["SNS"][0][1]
     array_box = array.bbox()
@@ -104,8 +104,8 @@ def draw(layout: db.Layout, power: Power) -> Drawn:
 
     # RREF bank above the RP bank, CREF above it
     bank_box = bank.bbox
-    rref_box = rref.bbox()
-    rref_at = rref.place(cell, db.DTrans(0, snap(bank_box.top + BANK_GAP - rref_box.bottom)))
+    rref_box = rref_drawn.bbox()
+    rref_at = rref_drawn.place(cell, db.DTrans(0, snap(bank_box.top + BANK_GAP - rref_box.bottom)))
     cref_box = cref.bbox()
     cref_at = cref.place(cell, db.DTrans(0, snap(rref_at.bbox.top + 2.0 - cref_box.bottom)))
 
@@ -119,7 +119,7 @@ def draw(layout: db.Layout, power: Power) -> Drawn:
     rect(cell, "met2", min(vin_r.left, vin_s.left), joint_y - WIRE / 2, max(vin_r.right, vin_s.right), joint_y + WIRE / 2)
     rect(cell, "met2", vin_r.left, joint_y - WIRE / 2, vin_r.right, vin_r.top)
 
-    # REF: RREF bottom end to CREF's top plate
+    # REF: the far end of RREF up to CREF's top plate
     ref = rref_at.shapes("ref", "met2")[0]
     top_plate = cref_at.shapes("top")[-1]
     ref_stack = db.DBox(ref.left, ref.bottom, ref.right, ref.top + 0.4)
@@ -136,7 +136,7 @@ def draw(layout: db.Layout, power: Power) -> Drawn:
     left_edge = min(bank_box.left, rref_at.bbox.left, p_outer.left, cref_at.bbox.left)
     top_side = n_ring["met1"][1]
     tie = db.DBox(top_side.left, top_side.bottom, top_side.left + 1.0, top_side.top)
-    via_stack.draw(cell, tie.enlarged(0, 0.0), "met1", "met2")
+    via_stack.draw(cell, tie, "met1", "met2")
     up = p_outer.top + 2.0
     rect(cell, "met2", tie.left, tie.bottom, tie.right, up + WIRE)
     rect(cell, "met2", vin_left.left + 0.3, up, tie.right, up + WIRE)

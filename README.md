@@ -20,7 +20,10 @@ On a fresh machine with the tools below, two commands do everything:
     make test     # every test, then signoff run
 
 `make` creates a virtual environment in `.venv` with the Python packages the
-project imports (pint, klayout, numpy, and pytest for the tests).
+project imports (pint, klayout, numpy, and pytest for the tests). `make test`
+runs the unit tests, then `signoff run`, then the hand checks that hold the
+figures of that run against our own calculations (`make handcheck`). Our own
+layout check on MP's guard rings runs alone with `make rings`.
 
 ## Tools
 
@@ -42,8 +45,9 @@ sizer is built. Every package the project imports so far is served by PyPI.
 ## Specification
 
 The corners, the load set and every row of the specification table are locked
-in `signoff/limiter.limits.toml`, an exact copy of the lead's locked file. It
-is made with this command, run from the project's root, and never edited:
+in `signoff/limiter.limits.toml`, an exact copy of the locked limits file
+outside the project. It is made with this command, run from the project's
+root, and never edited:
 
     cp ../shared/lock/signoff/limiter.limits.toml signoff/limiter.limits.toml
 
