@@ -37,7 +37,8 @@ layout check on MP's guard rings runs alone with `make rings`.
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/limiter.toml` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the one list of what is not met yet and of every part of
-the brief that is not built yet. CI prints that list on every run.
+the block, its benches and its tools that is not built yet. CI prints that
+list on every run.
 
 The sizer's packages (numpy, scipy, sympy or lcapy, optuna) are added when the
 sizer is built. Every package the project imports so far is served by PyPI.
