@@ -5,11 +5,11 @@ PY := $(VENV)/bin/python
 PARAMS := design/limiter.params.toml
 CONFIG := signoff/limiter.toml
 SOURCES := $(shell find src -name '*.py') $(PARAMS)
+VIEWS := build/gds/ols_power.gds build/spice/ols_power.spice build/lef/ols_power.lef
 
 # The package is installed in editable mode, which points at the tree it was
 # installed from. A copy of the project (a fault run) must use its own source.
 export PYTHONPATH := $(CURDIR)/src
-VIEWS := build/gds/ols_power.gds build/spice/ols_power.spice build/lef/ols_power.lef
 
 .PHONY: all venv views signoff test pytest handcheck rings pending clean
 

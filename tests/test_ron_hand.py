@@ -1,13 +1,4 @@
-"""The tt on-resistance of the last sign-off run against a hand calculation.
-
-The hand value is the sum of four parts: the channel of one MP finger from a
-single-device ngspice run, divided by the finger count; RP from a
-single-resistor run of the unit's body plus its two heads of poly contacts;
-the p+ diffusion contacts of MP's stripes; and the met3 straps that carry the
-current out of the array. Contact and sheet values are read from the kit's
-Magic rules, because that is what the extraction uses, and the counts and
-sizes come from the built layout.
-"""
+"""The tt on-resistance of the last sign-off run against a hand calculation."""
 
 import csv
 import os
@@ -105,6 +96,11 @@ def layout_counts() -> dict:
 
 
 def hand_estimate() -> dict[str, float]:
+    """Channel, RP, diffusion contacts and array straps, summed.
+
+    Contact and sheet values come from the kit's Magic rules, because the
+    extraction uses them, and counts and sizes come from the built layout.
+    """
     power = params.load(PARAMS).power
     devices = single_devices(power)
     counts = layout_counts()

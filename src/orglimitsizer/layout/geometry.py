@@ -125,7 +125,7 @@ def cut_blocks(cell: db.Cell, name: str, box: db.DBox, *, per_side: int = 3) -> 
         blocks = max(1, int((span + gap) // (block + gap)))
         used = blocks * block + (blocks - 1) * gap
         spans.append((side, block, blocks, snap_down((span - used) / 2)))
-    (nx, bx, mx, ox), (ny, by, my, oy) = spans
+    (_, bx, mx, ox), (_, by, my, oy) = spans
     for i in range(mx):
         for j in range(my):
             x = box.left + ox + i * (bx + gap)

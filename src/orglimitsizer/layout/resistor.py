@@ -108,14 +108,14 @@ def _draw_unit(cell: db.Cell, shape: UnitShape):
 
 # Region helpers
 
-def region(layout: db.Layout, boxes) -> db.Region:
+def merged_region(layout: db.Layout, boxes) -> db.Region:
     region = db.Region()
     for box in boxes:
         region.insert(box.to_itype(layout.dbu))
     return region.merged()
 
 
-def boxes(layout: db.Layout, region: db.Region) -> list[db.DBox]:
+def region_boxes(layout: db.Layout, region: db.Region) -> list[db.DBox]:
     pieces = region.decompose_trapezoids_to_region()
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in pieces.each()]
 
@@ -124,7 +124,7 @@ def vias(cell: db.Cell, cut: str, region: db.Region):
     layout = cell.layout()
     rule = tech.CUTS[cut]
     margin = max(*rule["below"], *rule["above"])
-    for box in boxes(layout, region):
+    for box in region_boxes(layout, region):
         inner = box.enlarged(-margin, -margin)
         if inner.width() >= rule["size"] and inner.height() >= rule["size"]:
             cut_blocks(cell, cut, inner)

@@ -146,30 +146,30 @@ def draw(layout: db.Layout, params: Power) -> Drawn:
 
     # met1
     def keepout(boxes) -> db.Region:
-        return resistor.region(layout, [box.enlarged(WIDE, WIDE) for box in boxes])
+        return resistor.merged_region(layout, [box.enlarged(WIDE, WIDE) for box in boxes])
 
     metal1 = {
-        "vin": (resistor.region(layout, stripes["vin"] + bars["vin"]) - keepout(islands)) + resistor.region(layout, straps),
-        "sp": resistor.region(layout, stripes["sp"] + bars["sp"]) - keepout(islands + straps),
+        "vin": (resistor.merged_region(layout, stripes["vin"] + bars["vin"]) - keepout(islands)) + resistor.merged_region(layout, straps),
+        "sp": resistor.merged_region(layout, stripes["sp"] + bars["sp"]) - keepout(islands + straps),
     }
     # met2
-    metal2 = {net: resistor.region(layout, stripes[net] + bars[net]) - keepout(leads) for net in ("vin", "sp")}
+    metal2 = {net: resistor.merged_region(layout, stripes[net] + bars[net]) - keepout(leads) for net in ("vin", "sp")}
     # met3, pulled back at the stripe gaps for its wider spacing
     pullback = snap((tech.WIDE_SPACE["met3"] - WIDE) / 2)
-    metal3 = {net: resistor.region(layout, stripes[net] + bars[net]).sized(-int(round(pullback / layout.dbu)))
+    metal3 = {net: resistor.merged_region(layout, stripes[net] + bars[net]).sized(-int(round(pullback / layout.dbu)))
               for net in ("vin", "sp")}
 
     for net in ("vin", "sp"):
         resistor.insert(cell, "met1", metal1[net])
         resistor.insert(cell, "met2", metal2[net])
         resistor.insert(cell, "met3", metal3[net])
-        joints = resistor.region(layout, bands[net] + bars[net])
+        joints = resistor.merged_region(layout, bands[net] + bars[net])
         resistor.vias(cell, "via1", joints & metal1[net] & metal2[net])
         resistor.vias(cell, "via2", joints & metal2[net] & metal3[net])
-    resistor.insert(cell, "met1", resistor.region(layout, islands))
-    resistor.insert(cell, "met2", resistor.region(layout, leads))
+    resistor.insert(cell, "met1", resistor.merged_region(layout, islands))
+    resistor.insert(cell, "met2", resistor.merged_region(layout, leads))
     for pad, lead in ((vin_s_pad, vin_s_lead), (sns_pad, sns_lead)):
-        resistor.vias(cell, "via1", resistor.region(layout, [pad & lead]))
+        resistor.vias(cell, "via1", resistor.merged_region(layout, [pad & lead]))
 
     # met4 straps across the stripes, sp and vin in turn, so no unit is fed
     # only along the length of its stripe
@@ -181,14 +181,14 @@ def draw(layout: db.Layout, params: Power) -> Drawn:
         x1 = snap(x_units + spare / 2 + index * (STRAP4 + STRAP4_SPACE))
         reach = metal3[net].bbox().to_dtype(layout.dbu)
         strap = rect(cell, "met4", x1, reach.bottom, x1 + STRAP4, reach.top)
-        resistor.vias(cell, "via3", metal3[net] & resistor.region(layout, [strap]))
+        resistor.vias(cell, "via3", metal3[net] & resistor.merged_region(layout, [strap]))
 
     # Terminals
     drawn = Drawn(cell)
     for net in ("vin", "sp"):
         for box in bars[net]:
             drawn.add(net, "met1", box)
-        for box in resistor.boxes(layout, metal2[net] & resistor.region(layout, bars[net])):
+        for box in resistor.region_boxes(layout, metal2[net] & resistor.merged_region(layout, bars[net])):
             drawn.add(net, "met2", box)
         for box in bars[net]:
             drawn.add(net, "met3", box.enlarged(-pullback, -pullback))

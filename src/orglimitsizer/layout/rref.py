@@ -94,13 +94,13 @@ def draw(layout: db.Layout, params: Power) -> Drawn:
                                  middle + STRAP / 2, pad(row, column, "top").top))
             links.append(pad(row, column, "bottom") + pad(row, inner, "bottom"))
 
-    resistor.insert(cell, "met1", resistor.region(layout, links))
+    resistor.insert(cell, "met1", resistor.merged_region(layout, links))
 
     # Terminal pads on met2
     drawn = Drawn(cell)
     for name, box in (("vin_r", pad(*chain[0], "bottom")), ("ref", pad(*chain[-1], "top"))):
         put(cell, "met2", box)
-        resistor.vias(cell, "via1", resistor.region(layout, [box]))
+        resistor.vias(cell, "via1", resistor.merged_region(layout, [box]))
         drawn.add(name, "met1", box)
         drawn.add(name, "met2", box)
     return drawn
