@@ -11,7 +11,10 @@ VIEWS := build/gds/ols_power.gds build/spice/ols_power.spice build/lef/ols_power
 # installed from. A copy of the project (a fault run) must use its own source.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv views signoff test pytest handcheck rings pending clean
+EXTRACT := build/extract
+EXTRACTED := build/extracted/ols_power.spice
+
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost clean
 
 all: views signoff
 
@@ -31,6 +34,22 @@ $(VIEWS) &: $(PY) $(SOURCES)
 # our own layout check on MP's guard rings
 rings: build/gds/ols_power.gds
 	$(PY) -m orglimitsizer.checks.guard_ring build/gds/ols_power.gds --cell ols_power
+
+# extracted ols_power with wire resistance, as signoff simulates it, and Magic's own network beside it
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/ols_power.gds build/spice/ols_power.spice
+	signoff extract $(CONFIG) ols_power --out $(EXTRACT)
+
+# where the wire resistors of the extraction come from
+rcgroups: $(EXTRACTED) $(PY)
+	$(PY) -m orglimitsizer.rcgroups --gds build/gds/ols_power.gds --cell ols_power \
+		--res-ext $(EXTRACT)/cells/ols_power/rc/flat.res.ext --netlist $(EXTRACTED) --depth 2
+
+# design aid, not a test: ngspice cost of the extracted ols_power in an ideal limit loop
+simcost: $(EXTRACTED) $(PY)
+	$(PY) -m orglimitsizer.simcost --netlist $(EXTRACTED) --stop 6u --out build/simcost/6u
+	$(PY) -m orglimitsizer.simcost --netlist $(EXTRACTED) --stop 40u --out build/simcost/40u
 
 pending:
 	@echo "signoff/pending (unmet rows and unbuilt parts):"

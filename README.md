@@ -25,6 +25,14 @@ runs the unit tests, then `signoff run`, then the hand checks that hold the
 figures of that run against our own calculations (`make handcheck`). Our own
 layout check on MP's guard rings runs alone with `make rings`.
 
+Two design aids measure what the extraction with wire resistance costs. Both
+extract `ols_power` with `signoff extract` first (`make extract`), and neither
+is a test:
+
+    make rcgroups   # Magic's resistors by layout region, the simulated netlist by net
+    make simcost    # ngspice CPU time, time points, iterations and factorisation time
+                    # of the ideal-amplifier reference transient, 6 us and 40 us
+
 ## Tools
 
 | Tool | Used for |
@@ -58,9 +66,9 @@ root, and never edited:
 
 | Path | Holds |
 |---|---|
-| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`) |
+| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups` and `simcost` |
 | `design/` | parameter sets |
-| `benches/` | ngspice decks, one per bench |
+| `benches/` | ngspice decks, one per bench; `aid/` holds the decks of the design aids |
 | `signoff/` | `limiter.toml`, the locked limits copy, `pending` |
 | `doc/` | design description, design review table |
 | `tests/` | pytest; our own inputs in `tests/cases/`, fault patches in `tests/faults/` |
