@@ -36,6 +36,13 @@ def assert_fails(result: guard_ring.Result, *fragments: str):
 
 # Clean layout
 
+@pytest.mark.xfail(strict=True, reason="listed miss case:ring_tie in signoff/pending: the check finds closed, "
+                   "contacted rings but does not trace them to VIN and VSS, and the clean case ties them to nothing")
+def test_rings_tied_to_nothing_fail(tmp_path):
+    result = run(cases.clean(tmp_path / "untied.gds"))
+    assert not result.passed
+
+
 def test_clean_case_passes(tmp_path):
     result = run(cases.clean(tmp_path / "clean.gds"))
     assert result.passed and result.status == guard_ring.PASSED

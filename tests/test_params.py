@@ -114,16 +114,27 @@ def test_sense_ratio_must_match_the_resistors(data):
     assert "not N" in fails(data, "limiter.power.rs_series")
 
 
-def test_sense_ratio_must_give_whole_fingers(data):
+def test_rs_must_fill_the_sense_span(data):
+    data["power"]["rs_series"] = 4
+    data["power"]["rp_parallel"] = 50
+    assert "sense span" in fails(data, "limiter.power.rs_series")
+
+
+def test_units_must_fill_every_slot(data):
     changed = copy.deepcopy(data)
-    changed["power"]["sense_ratio"] = 300
-    changed["power"]["rp_parallel"] = 150
-    fails(changed, "limiter.power.sense_ratio")
+    changed["power"]["sense_ratio"] = 196
+    changed["power"]["rp_parallel"] = 98
+    assert "hold 102 units" in fails(changed, "limiter.power.rp_parallel")
 
 
-def test_fingers_per_row_must_hold_a_centre_source(data):
-    data["power"]["mp"]["fingers_per_row"] = 82
-    fails(data, "limiter.power.mp.fingers_per_row")
+def test_even_row_count_has_no_centre_row(data):
+    data["power"]["mp"]["rows"] = 4
+    fails(data, "limiter.power.mp.rows")
+
+
+def test_even_span_count_has_no_centre_span(data):
+    data["power"]["mp"]["spans_per_row"] = 16
+    fails(data, "limiter.power.mp.spans_per_row")
 
 
 def test_missing_file(tmp_path):

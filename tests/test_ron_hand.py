@@ -88,15 +88,16 @@ def layout_counts() -> dict:
     unit_mcons = region("ols_res_unit", "mcon").count()
     stripe_licons = (region("ols_power_switch", "licon") & region("ols_power_switch", "diff")).count()
 
-    # met3 straps of the array: the tall met3 pieces of the switch cell, sense line aside
-    straps = [polygon.bbox().to_dtype(layout.dbu) for polygon in region("ols_power_switch", "met3").each()]
-    straps = [box for box in straps if box.height() > 10 * box.width() and box.width() > 1.5]
-    return {"unit_licons": unit_licons, "unit_mcons": unit_mcons,
-            "stripe_licons": stripe_licons, "straps": straps}
+    # VOUT bands along the rows and the spines at the array's sides, all met3
+    met3 = [polygon.bbox().to_dtype(layout.dbu) for polygon in region("ols_power_switch", "met3").each()]
+    bands = [box for box in met3 if box.width() > 20 * box.height()]
+    spines = [box for box in met3 if box.height() > 10 * box.width() and box.width() > 2]
+    return {"unit_licons": unit_licons, "unit_mcons": unit_mcons, "stripe_licons": stripe_licons,
+            "bands": bands, "spines": spines}
 
 
 def hand_estimate() -> dict[str, float]:
-    """Channel, RP, diffusion contacts and array straps, summed.
+    """Channel, RP, diffusion contacts and the VOUT bands and spines, summed.
 
     Contact and sheet values come from the kit's Magic rules, because the
     extraction uses them, and counts and sizes come from the built layout.
@@ -104,23 +105,26 @@ def hand_estimate() -> dict[str, float]:
     power = params.load(PARAMS).power
     devices = single_devices(power)
     counts = layout_counts()
-    assert counts["unit_licons"] > 0 and counts["stripe_licons"] > 0 and counts["straps"]
+    assert counts["unit_licons"] > 0 and counts["stripe_licons"] > 0 and counts["bands"] and counts["spines"]
 
     poly_contact = magic_value("contact", "pc")
     pdiff_contact = magic_value("contact", "pdc")
     mcon = magic_value("contact", "mcon")
     met3_sheet = magic_value("resist", "(allm3)/metal3")
 
-    channel = devices["finger_ohm"] / power.mp.fingers
+    channel = devices["finger_ohm"] / power.mp_fingers
     head = poly_contact / (counts["unit_licons"] / 2) + mcon / (counts["unit_mcons"] / 2)
     rp = (devices["body_ohm"] + 2 * head) / power.rp_parallel
     # half the stripe contacts are sources and half drains
     contacts = 2 * pdiff_contact / (counts["stripe_licons"] / 2)
-    # half the straps are sources, half drains; each collects its current evenly
-    # along the array and delivers it at one end, which costs a third of its length
-    straps = counts["straps"]
-    per_strap = sum(met3_sheet * box.height() / (3 * box.width()) for box in straps) / len(straps)
-    metal = 2 * per_strap / (len(straps) / 2)
+    # each band takes its row's drain current evenly along its length and gives
+    # it up at both ends, which costs a twelfth of its end-to-end resistance;
+    # the spines then carry the current from the middle row down to the bus
+    bands, spines = counts["bands"], counts["spines"]
+    per_band = sum(met3_sheet * box.width() / (12 * box.height()) for box in bands) / len(bands)
+    middle = sum(box.center().y for box in bands) / len(bands)
+    per_spine = sum(met3_sheet * (middle - box.bottom) / box.width() for box in spines) / len(spines)
+    metal = per_band / len(bands) + per_spine / len(spines)
     return {"channel": channel, "rp": rp, "contacts": contacts, "metal": metal,
             "total": channel + rp + contacts + metal}
 

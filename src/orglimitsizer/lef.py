@@ -11,7 +11,7 @@ import klayout.db as db
 from . import tech
 
 # Routing layer names as the sky130 technology LEF spells them
-LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU", "OUTPUT TRISTATE")
 USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
 

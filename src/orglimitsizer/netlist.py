@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import pathlib
 
-from .params import Limiter, Power
+from .params import SPAN_FINGERS, SPAN_UNITS, Limiter, Power
 
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_generic_po"
@@ -23,6 +23,13 @@ def _chain(prefix: str, start: str, end: str, units: int, size: str) -> list[str
     return [f"X{prefix}{i} {nodes[i]} {nodes[i + 1]} {RESISTOR} {size}" for i in range(units)]
 
 
+def segment_names(power: Power) -> list[str]:
+    """Source node of each span but the sense span, row by row."""
+    centre = (power.mp.rows // 2, power.mp.spans_per_row // 2)
+    return [f"sp_{row}_{span}" for row in range(power.mp.rows) for span in range(power.mp.spans_per_row)
+            if (row, span) != centre]
+
+
 def power_lines(power: Power) -> list[str]:
     mp = power.mp
     unit = f"w={_um(power.unit.width)} l={_um(power.unit.length)}"
@@ -30,12 +37,17 @@ def power_lines(power: Power) -> list[str]:
     clamp = power.clamp
     area = (clamp.width * clamp.length).to("um**2").magnitude
     perimeter = (2 * (clamp.width + clamp.length)).to("um").magnitude
-    lines = [
-        ".subckt ols_power " + " ".join(PORTS["ols_power"]),
-        f"XMP VOUT GATE SP VIN {PFET} {gate} m={mp.fingers}",
-        f"XMS VOUT GATE SNS VIN {PFET} {gate} m={power.ms_fingers}",
-        f"XRP VIN SP {RESISTOR} {unit} m={power.rp_parallel}",
-    ]
+    lines = [".subckt ols_power " + " ".join(PORTS["ols_power"])]
+
+    # spans: two RP units feeding their own fingers
+    for node in segment_names(power):
+        lines += [f"XMP_{node} VOUT GATE {node} VIN {PFET} {gate} m={SPAN_FINGERS}",
+                  f"XRP_{node} VIN {node} {RESISTOR} {unit} m={SPAN_UNITS}"]
+
+    # sense span: MS with RS, and the six fingers beside MS held off with source on drain
+    dummies = SPAN_FINGERS - power.ms_fingers
+    lines += [f"XMS VOUT GATE SNS VIN {PFET} {gate} m={power.ms_fingers}",
+              f"XMD VOUT GATE VOUT VIN {PFET} {gate} m={dummies}"]
     lines += _chain("RS", "VIN", "SNS", power.rs_series, unit)
     lines += _chain("RREF", "VIN", "REF", power.rref_series, unit)
     lines += [

@@ -8,22 +8,29 @@ import tomllib
 
 from .units import Checked, ParameterError, count, quantity, table
 
+# A span is a segment of its own: two RP units in parallel feeding eight
+# fingers alone. The sense span holds MS with RS in the same two unit slots,
+# so with RS/RP = N the two MS fingers are always MP's fingers over N.
+SPAN_FINGERS = 8
+SPAN_UNITS = 2
+
 
 @dataclasses.dataclass
 class Switch(Checked):
     finger_width: object = quantity("um", doc="width of one gate finger")
     length: object = quantity("um", doc="gate length")
-    rows: object = count(doc="rows of fingers in the array")
-    fingers_per_row: object = count(minimum=4, doc="MP fingers in each row")
+    rows: object = count(doc="finger rows, each between a row of RP units below and above")
+    spans_per_row: object = count(doc="spans in each row; a span is 8 fingers under two RP units")
 
     def check(self):
-        if self.fingers_per_row % 4:
-            raise ParameterError(f"{self.where}.fingers_per_row: {self.fingers_per_row} is not a multiple of 4, "
-                                 "so a row would not have a source stripe at both ends and at its centre")
+        for name in ("rows", "spans_per_row"):
+            if getattr(self, name) % 2 == 0:
+                raise ParameterError(f"{self.where}.{name}: {getattr(self, name)} is even, "
+                                     "so the sense span could not sit at the centre of the array")
 
     @property
-    def fingers(self) -> int:
-        return self.rows * self.fingers_per_row
+    def spans(self) -> int:
+        return self.rows * self.spans_per_row
 
 
 @dataclasses.dataclass
@@ -71,21 +78,26 @@ class Power(Checked):
             raise ParameterError(
                 f"{where}.rs_series: RS = {self.rs_series} units and RP = 1/{self.rp_parallel} unit "
                 f"give RS/RP = {self.rs_series * self.rp_parallel}, not N = {self.sense_ratio}")
-        if self.mp.fingers % self.sense_ratio:
+        if self.rs_series != SPAN_UNITS:
+            raise ParameterError(f"{where}.rs_series: RS takes the {SPAN_UNITS} unit slots of the sense span, "
+                                 f"not {self.rs_series}")
+        slots = SPAN_UNITS * self.mp.spans
+        if self.rp_parallel + self.rs_series != slots:
             raise ParameterError(
-                f"{where}.sense_ratio: {self.mp.fingers} MP fingers over N = {self.sense_ratio} "
-                "is not a whole number of MS fingers")
-        if self.ms_fingers % 2 or self.ms_fingers > 2 * self.mp.rows:
-            raise ParameterError(f"{where}.sense_ratio: {self.ms_fingers} MS fingers do not make one pair "
-                                 f"per row in at most {self.mp.rows} rows")
+                f"{where}.rp_parallel: {self.mp.rows} rows of {self.mp.spans_per_row} spans hold {slots} units, "
+                f"not RP {self.rp_parallel} plus RS {self.rs_series}")
+
+    @property
+    def mp_fingers(self) -> int:
+        return SPAN_FINGERS * self.rp_parallel // SPAN_UNITS
 
     @property
     def ms_fingers(self) -> int:
-        return self.mp.fingers // self.sense_ratio
+        return self.mp_fingers // self.sense_ratio
 
     @property
     def mp_width(self):
-        return self.mp.finger_width * self.mp.fingers
+        return self.mp.finger_width * self.mp_fingers
 
     @property
     def ms_width(self):

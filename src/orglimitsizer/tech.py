@@ -29,12 +29,15 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "met4.pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5.pin": (72, 16),
     "boundary": (235, 4),
 }
 
 # Metal stack in order, with the cut below each metal
-METALS = ["li", "met1", "met2", "met3", "met4"]
-CUT_BELOW = {"met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3"}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_BELOW = {"met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3", "met5": "via4"}
 
 # Cuts: size, spacing, enclosure below and above (all round, and on one axis)
 CUTS = {
@@ -43,17 +46,18 @@ CUTS = {
     "via1": dict(size=0.15, space=0.17, below=(0.055, 0.085), above=(0.055, 0.085)),
     "via2": dict(size=0.20, space=0.20, below=(0.04, 0.085), above=(0.065, 0.065)),
     "via3": dict(size=0.20, space=0.20, below=(0.06, 0.09), above=(0.065, 0.065)),
+    "via4": dict(size=0.80, space=0.80, below=(0.19, 0.19), above=(0.31, 0.31)),
 }
 
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30,
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30, "met5": 1.60,
          "poly": 0.15, "diff": 0.15, "tap": 0.15, "nwell": 0.84, "npc": 0.27,
          "nsdm": 0.38, "psdm": 0.38, "capm": 1.0}
-SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30,
+SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30, "met5": 1.60,
          "poly": 0.21, "diff": 0.27, "nwell": 1.27, "npc": 0.27,
          "nsdm": 0.38, "psdm": 0.38, "capm": 0.84}
 # Spacing next to a wire wider than 3 um
 WIDE_SPACE = {"met1": 0.28, "met2": 0.28, "met3": 0.40, "met4": 0.40}
-AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24, "met5": 4.0}
 
 # Front end
 LI_LICON_END = 0.08          # li past a licon on one axis (li.5)

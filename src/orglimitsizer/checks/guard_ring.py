@@ -5,16 +5,17 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import math
-import os
 import sys
 
 import klayout.db as db
 
 from .. import tech
+from ..gdsfile import GdsError as InputError
+from ..gdsfile import load
 
-# Longest run of ring centre line between two licon edges, in um. The drawn
-# rings leave 0.17 um between licons (0.34 um pitch), so 1.0 um still lets a
-# corner or a crossing drop two licons in a row (0.85 um) but not three (1.19 um).
+# Longest run of ring centre line between two licon edges, in um. The rings of
+# ols_power leave 0.48 um between licons (0.65 um pitch) and at most 0.75 um at
+# a corner, so a single licon missing (1.13 um) already fails.
 MAX_UNCONTACTED = 1.0
 
 # Space limits tried in turn to bridge a ring that is not a loop, in um. We widen
@@ -24,8 +25,6 @@ GAP_SEARCH = (0.2, 0.4, 0.8, 1.6, 3.2, 6.4)
 
 PASSED, FAILED, UNREADABLE = 0, 1, 2
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-GZIP_MAGIC = b"\x1f\x8b"
 
 
 @dataclasses.dataclass
@@ -35,8 +34,6 @@ class Result:
     status: int = PASSED
 
 
-class InputError(Exception):
-    pass
 
 
 @dataclasses.dataclass
@@ -65,32 +62,6 @@ class Stretch:
 
 
 # Input
-
-def load(path: str, cell_name: str) -> tuple[db.Layout, db.Cell]:
-    if not os.path.exists(path):
-        raise InputError(f"no such file {path}")
-    if not os.path.isfile(path):
-        raise InputError(f"{path} is not a file")
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(4)
-    except OSError as error:
-        raise InputError(f"cannot open {path}: {error.strerror}") from None
-    if head != GDS_HEADER and head[:2] != GZIP_MAGIC:
-        raise InputError(f"{path} is not a GDS stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).removesuffix(" in Layout.read")
-        raise InputError(f"cannot read {path}: {reason}") from None
-
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise InputError(f"no cell {cell_name} in {path}")
-    return layout, cell
-
 
 def flat(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
     number, datatype = tech.LAYERS[name]

@@ -30,13 +30,17 @@ class Row:
 
 
 def draw_row(cell: db.Cell, x0: float, y0: float, width: float, length: float, nets: list[str],
-             poly_below: float, poly_above: float) -> Row:
-    """One diffusion row; stripe k is centred at x0 + k * pitch and carries nets[k].
+             poly_below: float, poly_above: float, step: float | None = None) -> Row:
+    """One diffusion row; stripe k is centred at x0 + k * step and carries nets[k].
 
     The gates reach `poly_below` under and `poly_above` over the diffusion, so
-    they run into the gate bars that the caller draws.
+    they run into the gate bars that the caller draws. The step defaults to
+    the tightest pitch for the gate length.
     """
-    step = pitch(length)
+    tightest = pitch(length)
+    step = tightest if step is None else step
+    if step < tightest - 1e-9:
+        raise ValueError(f"stripe step {step} um is under the {tightest} um that L = {length} um needs")
     end = tech.LICON_GATE + LICON / 2 + tech.DIFF_LICON + 0.025
     diff = rect(cell, "diff", x0 - end, y0, x0 + (len(nets) - 1) * step + end, y0 + width)
 
@@ -67,10 +71,17 @@ def draw_row(cell: db.Cell, x0: float, y0: float, width: float, length: float, n
     return Row(diff, stripes, gates)
 
 
-def draw_gate_bar(cell: db.Cell, x1: float, x2: float, y: float) -> db.DBox:
-    """Poly bar centred on `y` from x1 to x2, contacted along its length up to met1."""
+def draw_gate_bar(cell: db.Cell, x1: float, x2: float, y: float, sites: list[float] | None = None) -> db.DBox:
+    """Poly bar centred on `y` from x1 to x2.
+
+    Without `sites` the bar is contacted along its whole length under a met1
+    strap. With them it gets one poly contact centred on each x of the list,
+    under a met1 pad each, and the poly alone carries the gate along the bar.
+    """
     half = BAR_HEIGHT / 2
     rect(cell, "poly", x1, y - half, x2, y + half)
+    if sites is not None:
+        return _gate_bar_sites(cell, x1, x2, y, sites)
     count = cuts(cell, "licon", db.DBox(x1 + tech.POLY_LICON_END, y - LICON / 2, x2 - tech.POLY_LICON_END, y + LICON / 2))
     if count < 1:
         raise ValueError("gate bar too short for a contact")
@@ -86,3 +97,20 @@ def draw_gate_bar(cell: db.Cell, x1: float, x2: float, y: float) -> db.DBox:
     high = low + (mcons - 1) * MCON_PITCH + MCON
     cuts(cell, "mcon", db.DBox(low, y - MCON / 2, high, y + MCON / 2))
     return rect(cell, "met1", low - 0.06, y - MCON / 2 - 0.03, high + 0.06, y + MCON / 2 + 0.03)
+
+
+def _gate_bar_sites(cell: db.Cell, x1: float, x2: float, y: float, sites: list[float]) -> db.DBox:
+    """Single poly contacts at `sites` along a bar, each under its own met1 pad; returns the first pad."""
+    half = LICON / 2
+    margin, end = tech.CUTS["mcon"]["above"]
+    for x in sites:
+        if x - half - tech.POLY_LICON_END < x1 - 1e-9 or x + half + tech.POLY_LICON_END > x2 + 1e-9:
+            raise ValueError(f"gate contact at x = {x} um is off the bar from {x1} to {x2} um")
+        rect(cell, "licon", x - half, y - half, x + half, y + half)
+        rect(cell, "npc", x - half - tech.NPC_LICON, y - half - tech.NPC_LICON,
+             x + half + tech.NPC_LICON, y + half + tech.NPC_LICON)
+        rect(cell, "li", x - half - tech.LI_LICON_END, y - half, x + half + tech.LI_LICON_END, y + half)
+        rect(cell, "mcon", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
+    pads = [rect(cell, "met1", x - MCON / 2 - end, y - MCON / 2 - margin, x + MCON / 2 + end, y + MCON / 2 + margin)
+            for x in sites]
+    return pads[0]

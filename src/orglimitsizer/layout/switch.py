@@ -1,177 +1,264 @@
-"""MP and MS in one finger array, with their source, drain and gate wiring.
+"""MP and MS in rows of fingers, with their RP and RS units under each row.
 
-MS is a pair of fingers that share one source stripe at the centre of a row,
-so each MS finger has exactly the contacts and neighbours of an inner MP
-finger. A lone finger at a row end would own a whole source stripe, halve its
-contact resistance and shift its source by a few mV against MP's.
+A span is eight fingers over two units stacked under them, and the two units
+in parallel feed only that span's fingers, so no wire ties the sources of
+the whole switch together. The centre span of the middle row is the sense
+span: MS is the finger pair on its centre source stripe, the six fingers
+beside it have source on drain, and its two units in series are RS.
 """
 
 from __future__ import annotations
 
+import dataclasses
+
 import klayout.db as db
 
 from .. import tech
-from ..params import Power
+from ..params import SPAN_FINGERS, Power
 from . import pfet, taps, via_stack
 from .geometry import Drawn, cut_blocks, cuts, rect, snap
+from .resistor import draw_unit, unit_shape
 
-STRAP_SPLIT = 0.30        # between the drain and source met2 straps of a row
-STRAP_MARGIN = 0.20       # strap edge inside the row's diffusion
-VIA1_REACH = 0.075 + 0.055
-MET2_WIDE_SPACE = tech.WIDE_SPACE["met2"]
-MET3_STRAP = 2.6
-MET3_SPACE = 0.40
+UNIT_GAP = 0.60           # between the two units of a span
+UNIT_CLEAR = tech.POLYRES_SPACE
 TAP_WIDTH = 0.41
-TAP_CLEAR = 0.34          # p+ diffusion to an n-tap strip
-TAP_GAP = snap(2 * TAP_CLEAR + TAP_WIDTH)
-STRIP_PAD = 0.40
-SENSE_STUB = 0.50
-SENSE_LINE = 1.20
-GATE_BUS = 0.40
+TAP_TO_BAR = 0.30         # n-tap strip to the gate bar's poly
+TAP_START, TAP_END = -0.25, 0.95      # tap piece ends from its span's edges; the gap keeps the nsdm apart
+TAP_STACK = 0.5           # via stack between two spans' links, from a tap piece up to its rail
+BAR_TO_DIFF = pfet.ROW_GAP / 2        # gate bar centre to diffusion
+LINK_BAND = (0.20, 3.00)  # met2 band of the unit links, from the diffusion's bottom
+DRAIN_BAND = (3.60, 6.60)
+VIA1_REACH = 0.075 + 0.055
+STACK = 1.2               # via stack from a unit head up to its rail
+RAIL_SPACE = tech.WIDE_SPACE["met4"]
+PLATE_VIA = 4.0           # via4 block from a rail up to the met5 plate
+LANE = 1.0                # met4 lane of the Kelvin wire
+SIDE = 10.5               # from the array to the outer edge of a VOUT spine
+SPINE = 8.0
+GATE_SPINE = 1.0
+WIRE = 1.0
 
 
-def sense_rows(rows: int, pairs: int) -> list[int]:
-    """Rows that hold an MS pair, from the centre outwards."""
-    order = sorted(range(rows), key=lambda row: (abs(row - (rows - 1) / 2), row))
-    return sorted(order[:pairs])
+@dataclasses.dataclass(frozen=True)
+class Frame:
+    """Where rows, units and bands sit; y grows upwards from the first unit."""
+
+    step: float           # stripe pitch
+    width: float          # finger width
+    unit_height: float
+    rows: int
+    spans: int
+
+    @property
+    def span_width(self) -> float:
+        return snap(SPAN_FINGERS * self.step)
+
+    @property
+    def rise(self) -> float:
+        """From the upper unit's top to the row's diffusion, over the tap strip and the gate bar."""
+        return snap(UNIT_CLEAR + TAP_WIDTH + TAP_TO_BAR + BAR_TO_DIFF + pfet.BAR_HEIGHT / 2)
+
+    @property
+    def row_pitch(self) -> float:
+        return snap(2 * self.unit_height + UNIT_GAP + self.rise + self.width + tech.GATE_EXTENSION + UNIT_CLEAR)
+
+    def lower(self, row: int) -> float:
+        return snap(row * self.row_pitch)
+
+    def upper(self, row: int) -> float:
+        return snap(self.lower(row) + self.unit_height + UNIT_GAP)
+
+    def diff(self, row: int) -> float:
+        return snap(self.upper(row) + self.unit_height + self.rise)
+
+    def tap(self, row: int) -> float:
+        return snap(self.upper(row) + self.unit_height + UNIT_CLEAR + TAP_WIDTH / 2)
+
+    def band(self, row: int, which: tuple[float, float]) -> tuple[float, float]:
+        return snap(self.diff(row) + which[0]), snap(self.diff(row) + which[1])
+
+    def span_left(self, span: int) -> float:
+        return snap(span * self.span_width)
+
+    @property
+    def right(self) -> float:
+        return snap(self.spans * self.span_width)
+
+    @property
+    def top(self) -> float:
+        return snap(self.diff(self.rows - 1) + self.width + tech.GATE_EXTENSION)
 
 
-def gap_kinds(rows: int) -> list[str]:
-    """Gate bar or n-tap strip for each gap, the outer gaps included.
-
-    Every second inner gap holds a strip, and each row still meets one bar.
-    """
-    return ["tap" if 0 < g < rows and g % 2 == 0 else "bar" for g in range(rows + 1)]
-
-
-def row_nets(fingers: int, sense: bool) -> tuple[list[str], int]:
-    """Stripe nets of one row and the stripe index of its left end.
-
-    A row with an MS pair gets one more finger at each end, so its centre
-    stripe stays a source stripe and the row stays centred on the others.
-    """
-    if not sense:
-        return ["S" if k % 2 == 0 else "D" for k in range(fingers + 1)], 0
-    nets = ["S" if k % 2 == 0 else "D" for k in range(-1, fingers + 2)]
-    nets[fingers // 2 + 1] = "SNS"
-    return nets, -1
+def stripe_net(index: int, sense: bool) -> str:
+    """Net of stripe `index` (0 to 7) of a span; the span's stripe 8 is the next span's 0."""
+    if sense:
+        return "SNS" if index == SPAN_FINGERS // 2 else "D"
+    if index % 2 == 0:
+        return "D"
+    return "S"
 
 
 def draw(layout: db.Layout, power: Power, name: str = "ols_power_switch") -> Drawn:
     cell = layout.create_cell(name)
     drawn = Drawn(cell)
-    width = power.mp.magnitude("finger_width", "um")
+    unit = draw_unit(layout, power.unit)
+    shape = unit_shape(power.unit)
     length = power.mp.magnitude("length", "um")
-    fingers = power.mp.fingers_per_row
-    step = pfet.pitch(length)
-    with_sense = sense_rows(power.mp.rows, power.ms_fingers // 2)
-    centre = fingers // 2 * step
+    step = snap(shape.pitch / SPAN_FINGERS)
+    if step < pfet.pitch(length) - 1e-9:
+        raise ValueError(f"unit pitch {shape.pitch} um leaves {step} um per finger, under the "
+                         f"{pfet.pitch(length)} um that L = {length} um needs")
+    frame = Frame(step, power.mp.magnitude("finger_width", "um"), shape.height, power.mp.rows, power.mp.spans_per_row)
+    sense = (frame.rows // 2, frame.spans // 2)
+    inset = snap((frame.span_width - shape.width) / 2)
 
-    # rows, with a gate bar or an n-tap strip in each gap
-    kinds = gap_kinds(power.mp.rows)
-    gaps = [pfet.ROW_GAP if kind == "bar" else TAP_GAP for kind in kinds]
-    reach = {"bar": pfet.ROW_GAP / 2, "tap": tech.GATE_EXTENSION}
-    rows, bottoms = [], []
-    y0 = 0.0
-    for r in range(power.mp.rows):
-        if r:
-            y0 = snap(y0 + width + gaps[r])
-        bottoms.append(y0)
-        nets, start = row_nets(fingers, r in with_sense)
-        rows.append(pfet.draw_row(cell, start * step, y0, width, length, nets,
-                                  reach[kinds[r]], reach[kinds[r + 1]]))
-    diff_left = min(row.diff.left for row in rows)
-    diff_right = max(row.diff.right for row in rows)
+    def pad(span: int, y: float, which: str) -> db.DBox:
+        box = shape.bottom_pad if which == "bottom" else shape.top_pad
+        return box.moved(db.DVector(frame.span_left(span) + inset, y))
 
-    # gate bars
-    left = min(row.gates[0].left for row in rows)
-    right = max(row.gates[-1].right for row in rows)
-    bars = []
-    for g, kind in enumerate(kinds):
-        if kind == "bar":
-            y = rows[g].diff.bottom - pfet.ROW_GAP / 2 if g < len(rows) else rows[-1].diff.top + pfet.ROW_GAP / 2
-            bars.append(pfet.draw_gate_bar(cell, left, right, y))
-    top = bars[-1].top
-    bottom = bars[0].bottom
+    # units, two under each span
+    for row in range(frame.rows):
+        for span in range(frame.spans):
+            for y in (frame.lower(row), frame.upper(row)):
+                unit.place(cell, db.DTrans(frame.span_left(span) + inset, y))
 
-    # n-tap strips, so no p+ diffusion is far from a well tie
-    for g, kind in enumerate(kinds):
-        if kind == "tap":
-            y = rows[g - 1].diff.top + TAP_CLEAR + TAP_WIDTH / 2
-            strip = taps.draw_strip(cell, diff_left, diff_right, y, TAP_WIDTH, "n", TAP_CLEAR / 2)
-            for x1, x2 in ((strip.left, strip.left + STRIP_PAD), (strip.right - STRIP_PAD, strip.right)):
-                pad = db.DBox(x1, y - TAP_WIDTH / 2, x2, y + TAP_WIDTH / 2)
-                via_stack.draw(cell, pad, "met1", "met2")
-                drawn.add("NTAP", "met2", pad)
+    # finger rows, each in its own nwell
+    rows = []
+    for row in range(frame.rows):
+        nets = []
+        for span in range(frame.spans):
+            nets += [stripe_net(k, (row, span) == sense) for k in range(SPAN_FINGERS)]
+        nets.append("D")
+        y0 = frame.diff(row)
+        found = pfet.draw_row(cell, 0.0, y0, frame.width, length, nets,
+                              BAR_TO_DIFF + pfet.BAR_HEIGHT / 2, tech.GATE_EXTENSION, step)
+        rect(cell, "psdm", found.diff.left - tech.IMPLANT_DIFF, y0 - tech.IMPLANT_DIFF,
+             found.diff.right + tech.IMPLANT_DIFF, y0 + frame.width + tech.IMPLANT_DIFF)
+        rect(cell, "nwell", min(found.diff.left - tech.NWELL_PDIFF, TAP_START - tech.NWELL_NTAP),
+             frame.tap(row) - TAP_WIDTH / 2 - tech.NWELL_NTAP,
+             found.diff.right + tech.NWELL_PDIFF, y0 + frame.width + tech.NWELL_PDIFF)
+        rows.append(found)
 
-    # p+ implant per group of rows between strips, meeting the strips' nsdm half way
-    group = [rows[0]]
-    for r in range(1, len(rows) + 1):
-        if r == len(rows) or kinds[r] == "tap":
-            low = group[0].diff.bottom - (tech.IMPLANT_DIFF if group[0] is rows[0] else TAP_CLEAR / 2)
-            high = group[-1].diff.top + (tech.IMPLANT_DIFF if r == len(rows) else TAP_CLEAR / 2)
-            rect(cell, "psdm", diff_left - tech.IMPLANT_DIFF, low, diff_right + tech.IMPLANT_DIFF, high)
-            group = []
-        if r < len(rows):
-            group.append(rows[r])
+    # gate bars: poly alone, contacted only at the GATE spine on the left
+    gate_x = -SIDE + SPINE / 2
+    ends = []
+    for row in range(frame.rows):
+        y = frame.diff(row) - BAR_TO_DIFF
+        contact = gate_x - GATE_SPINE / 2 + 0.3
+        left = contact - pfet.LICON / 2 - tech.POLY_LICON_END
+        pfet.draw_gate_bar(cell, left, rows[row].gates[-1].right, y, [contact])
+        via_stack.draw(cell, db.DBox(gate_x - GATE_SPINE / 2, y - 0.25, gate_x + GATE_SPINE / 2, y + 0.25), "met1", "met2")
+        ends.append(y)
+    gate_spine = rect(cell, "met2", gate_x - GATE_SPINE / 2, ends[0] - 0.25, gate_x + GATE_SPINE / 2, ends[-1] + 0.25)
+    drawn.add("GATE", "met2", gate_spine)
 
-    # met2 straps per row, drain low and source high
-    straps = {"S": [], "D": []}
-    stubs = []
-    for r, row in enumerate(rows):
-        y0 = bottoms[r]
-        middle = y0 + width / 2
-        spans = {"D": (y0 + STRAP_MARGIN, middle - STRAP_SPLIT / 2),
-                 "S": (middle + STRAP_SPLIT / 2, y0 + width - STRAP_MARGIN)}
-        for net, (low, high) in spans.items():
-            xs = [box.center().x for stripe, box in row.stripes if stripe == net]
-            groups = [xs]
-            if r in with_sense and net == "S":
-                groups = [[x for x in xs if x < centre], [x for x in xs if x > centre]]
-            for group in groups:
-                straps[net].append(rect(cell, "met2", group[0] - VIA1_REACH, low, group[-1] + VIA1_REACH, high))
-                for x in group:
-                    cuts(cell, "via1", db.DBox(x - 0.075, low + 0.085, x + 0.075, high - 0.085))
-        if r in with_sense:
-            low, high = spans["S"]
-            cuts(cell, "via1", db.DBox(centre - 0.075, low + 0.085, centre + 0.075, high - 0.085))
-            stubs.append(rect(cell, "met2", centre - SENSE_STUB / 2, low, centre + SENSE_STUB / 2, high))
-    strap_left = min(strap.left for strap in straps["S"] + straps["D"])
-    strap_right = max(strap.right for strap in straps["S"] + straps["D"])
+    # n-tap pieces under each row, one per span
+    for row in range(frame.rows):
+        for span in range(frame.spans):
+            x0 = frame.span_left(span)
+            taps.draw_strip(cell, x0 + TAP_START, x0 + frame.span_width - TAP_END, frame.tap(row), TAP_WIDTH, "n")
 
-    # sense line up the middle on met3 to the top edge
-    line = rect(cell, "met3", centre - SENSE_LINE / 2, min(stub.bottom for stub in stubs),
-                centre + SENSE_LINE / 2, top)
-    for stub in stubs:
-        margin = via_stack.inset("via2")
-        cuts(cell, "via2", db.DBox(stub.left + margin, stub.bottom + margin, stub.right - margin, stub.top - margin))
-    drawn.add("SNS", "met3", db.DBox(line.left, top - SENSE_LINE, line.right, top))
+    # met2 links from both units' top heads to the span's source stripes
+    for row in range(frame.rows):
+        low, high = frame.band(row, LINK_BAND)
+        for span in range(frame.spans):
+            if (row, span) == sense:
+                continue
+            stripes = rows[row].stripes[span * SPAN_FINGERS:(span + 1) * SPAN_FINGERS + 1]
+            xs = [box.center().x for net, box in stripes if net == "S"]
+            rect(cell, "met2", xs[0] - VIA1_REACH, low, xs[-1] + VIA1_REACH, high)
+            for x in xs:
+                cuts(cell, "via1", db.DBox(x - 0.075, low + 0.085, x + 0.075, high - 0.085))
+            for group, y_unit in ((xs[:2], frame.lower(row)), (xs[2:], frame.upper(row))):
+                head = pad(span, y_unit, "top")
+                link = rect(cell, "met2", group[0] - VIA1_REACH, head.bottom, group[-1] + VIA1_REACH, low)
+                cuts(cell, "via1", db.DBox(link.left + 0.055, head.bottom + 0.085, link.right - 0.055, head.top - 0.085))
 
-    # gate buses at both ends, joining every bar
-    metal_left = diff_left - 0.3
-    metal_right = diff_right + 0.3
-    for x1, x2 in ((metal_left - GATE_BUS, metal_left), (metal_right, metal_right + GATE_BUS)):
-        drawn.add("G", "met1", rect(cell, "met1", x1, bars[0].bottom, x2, bars[-1].top))
-    for bar in bars:
-        rect(cell, "met1", metal_left - GATE_BUS, bar.bottom, metal_right + GATE_BUS, bar.top)
+    # drains: one met2 piece per span, up to a met3 VOUT band along the row
+    vout_bands = []
+    for row in range(frame.rows):
+        low, high = frame.band(row, DRAIN_BAND)
+        for span in range(frame.spans):
+            last = span == frame.spans - 1
+            stripes = rows[row].stripes[span * SPAN_FINGERS:(span + 1) * SPAN_FINGERS + (1 if last else 0)]
+            xs = [box.center().x for net, box in stripes if net == "D"]
+            piece = rect(cell, "met2", xs[0] - VIA1_REACH, low, xs[-1] + VIA1_REACH, high)
+            for x in xs:
+                cuts(cell, "via1", db.DBox(x - 0.075, low + 0.085, x + 0.075, high - 0.085))
+            # one line of via2 blocks, so the band does not mesh with the pieces
+            margin = via_stack.inset("via2")
+            centre = piece.center().y
+            cut_blocks(cell, "via2", db.DBox(piece.left + margin, centre - 0.45, piece.right - margin, centre + 0.45))
+        vout_bands.append(rect(cell, "met3", -SIDE, low, frame.right + SIDE, high))
 
-    # met3 straps mirrored about the sense line; sources leave at the top, drains at the bottom
-    halves = [(strap_left, line.left - MET3_SPACE), (line.right + MET3_SPACE, strap_right)]
-    for side, (half_left, half_right) in enumerate(halves):
-        count = int((half_right - half_left + MET3_SPACE) // (MET3_STRAP + MET3_SPACE))
-        if count < 2:
-            raise ValueError(f"array too narrow for a source and a drain strap on each side ({half_right - half_left:.2f} um)")
-        strap_width = snap((half_right - half_left - (count - 1) * MET3_SPACE) / count - 0.0025)
-        for k in range(count):
-            net = "S" if (k if side == 0 else count - 1 - k) % 2 == 0 else "D"
-            x1 = snap(half_left + k * (strap_width + MET3_SPACE))
-            strap3 = rect(cell, "met3", x1, bottom, x1 + strap_width, top)
-            for strap in straps[net]:
-                crossing = strap3 & strap
-                margin = via_stack.inset("via2")
-                if min(crossing.width(), crossing.height()) >= via_stack.minimum_side("via2"):
-                    cut_blocks(cell, "via2", db.DBox(crossing.left + margin, crossing.bottom + margin,
-                                                    crossing.right - margin, crossing.top - margin))
-            drawn.add(net, "met3", strap3)
+    # VOUT spines at both sides, down past the first unit row
+    for x in (-SIDE, frame.right + SIDE - SPINE):
+        spine = rect(cell, "met3", x, -SIDE, x + SPINE, vout_bands[-1].top)
+        drawn.add("VOUT", "met3", db.DBox(spine.left, spine.bottom, spine.right, spine.bottom + SPINE))
 
+    # VIN: one met4 rail per row over its units and tap pieces, split at the
+    # Kelvin lane. Rails of different rows meet only on the met5 plate, at a
+    # few via4 blocks, so the rows stay apart in the simulator's matrix.
+    lane_x = frame.span_left(sense[1]) + frame.span_width - inset - LANE
+    lane = (snap(lane_x - 0.4), snap(lane_x + LANE - 0.4))
+    halves = [(RAIL_SPACE / 2, lane[0] - RAIL_SPACE),
+              (frame.span_left(sense[1] + 1) + RAIL_SPACE / 2, frame.right - RAIL_SPACE / 2)]
+    for row in range(frame.rows):
+        low = frame.lower(row) + 0.02
+        high = frame.tap(row) + TAP_WIDTH / 2 + 0.2
+        for left, right in halves:
+            rail = rect(cell, "met4", left, low, right, high)
+            for x in (rail.left + 0.5, rail.right - 0.5 - PLATE_VIA):
+                box = db.DBox(x, rail.center().y - PLATE_VIA / 2, x + PLATE_VIA, rail.center().y + PLATE_VIA / 2)
+                via_stack.draw(cell, box, "met4", "met5", metals=False)
+    plate_top = snap(frame.top + 2.0)
+    plate = rect(cell, "met5", halves[0][0], frame.lower(0) + 0.02, halves[1][1], plate_top)
+    drawn.add("VIN", "met5", db.DBox(plate.left, plate_top - 2.0, plate.right, plate_top))
+
+    # the unit heads and the tap piece of a span join on met3 and reach the rail
+    # at one point, so each rail has a single line of contacts. Stacks keep
+    # clear of the links.
+    for row in range(frame.rows):
+        for span in range(frame.spans):
+            x0 = frame.span_left(span)
+            is_sense = (row, span) == sense
+            x = x0 + (1.0 if is_sense else 2.4)
+            lower_head = pad(span, frame.lower(row), "bottom")
+            upper_head = pad(span, frame.upper(row), "bottom")
+            y = frame.tap(row)
+            tap_stack = db.DBox(x0 - TAP_STACK / 2, y - 0.25, x0 + TAP_STACK / 2, y + 0.25)
+            via_stack.draw(cell, tap_stack, "met1", "met3")
+            via_stack.draw(cell, db.DBox(x, lower_head.bottom, x + STACK, lower_head.top), "met1",
+                           "met4" if is_sense else "met3")
+            if not is_sense:
+                via_stack.draw(cell, db.DBox(x, upper_head.bottom, x + STACK, upper_head.top), "met1", "met4")
+            rect(cell, "met3", x, lower_head.bottom, x + STACK, tap_stack.top)
+            rect(cell, "met3", tap_stack.left, tap_stack.bottom, x + STACK, tap_stack.top)
+
+    # sense span: RS from the Kelvin point on its lower head, over the joined middle heads, to SNS
+    row, span = sense
+    kelvin_head = pad(span, frame.lower(row), "bottom")
+    middle = pad(span, frame.lower(row), "top") + pad(span, frame.upper(row), "bottom")
+    rect(cell, "met1", middle.left, middle.bottom, middle.right, middle.top)
+    kelvin = db.DBox(lane[0], kelvin_head.bottom, lane[1], kelvin_head.top)
+    via_stack.draw(cell, kelvin, "met1", "met4")
+    kelvin_lane = rect(cell, "met4", lane[0], kelvin.bottom, lane[1], plate_top)
+    drawn.add("KELVIN", "met4", db.DBox(kelvin_lane.left, plate_top - 1.0, kelvin_lane.right, plate_top))
+
+    # MS source: RS's top head to the SNS stripe, then a met3 line out to the left
+    low, high = frame.band(row, LINK_BAND)
+    head = pad(span, frame.upper(row), "top")
+    stripes = rows[row].stripes[span * SPAN_FINGERS:(span + 1) * SPAN_FINGERS + 1]
+    sense_x = [box.center().x for net, box in stripes if net == "SNS"][0]
+    link = rect(cell, "met2", sense_x - 0.9, head.bottom, sense_x + 0.9, high)
+    cuts(cell, "via1", db.DBox(link.left + 0.055, head.bottom + 0.085, link.right - 0.055, head.top - 0.085))
+    cuts(cell, "via1", db.DBox(sense_x - 0.075, low + 0.085, sense_x + 0.075, high - 0.085))
+    # the line runs on met4 over the drain band, where the VOUT band shields it from the sources
+    landing = db.DBox(sense_x - 0.8, snap((low + high) / 2 - 0.5), sense_x + 0.2, snap((low + high) / 2 + 0.5))
+    via_stack.draw(cell, landing, "met2", "met4")
+    drain_low, drain_high = frame.band(row, DRAIN_BAND)
+    line_low = snap((drain_low + drain_high) / 2 - WIRE / 2)
+    rect(cell, "met4", landing.left, landing.bottom, landing.right, line_low + WIRE)
+    sense_line = rect(cell, "met4", -SIDE, line_low, landing.right, line_low + WIRE)
+    drawn.add("SNS", "met4", db.DBox(sense_line.left, sense_line.bottom, sense_line.left + WIRE, sense_line.top))
     return drawn

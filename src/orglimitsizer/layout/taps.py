@@ -13,15 +13,25 @@ LICON_PITCH = LICON + tech.CUTS["licon"]["space"]
 MCON = tech.CUTS["mcon"]["size"]
 MCON_PITCH = MCON + tech.CUTS["mcon"]["space"]
 
+# Ring cuts are spaced out because every cut becomes nodes of Magic's resistance
+# network. Licons stay close enough for the guard ring check (at most 1 um of
+# centre line between them); the met1 over the li only needs an mcon now and then.
+RING_LICON_PITCH = 0.65
+RING_MCON_PITCH = 2.5
 
-def _frame(cell: db.Cell, name: str, outer: db.DBox, width: float) -> list[db.DBox]:
-    sides = [
+
+def frame(outer: db.DBox, width: float) -> list[db.DBox]:
+    """Bottom, top, left and right sides of a frame of `width` inside `outer`."""
+    return [
         db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + width),
         db.DBox(outer.left, outer.top - width, outer.right, outer.top),
         db.DBox(outer.left, outer.bottom, outer.left + width, outer.top),
         db.DBox(outer.right - width, outer.bottom, outer.right, outer.top),
     ]
-    return [rect(cell, name, box.left, box.bottom, box.right, box.top) for box in sides]
+
+
+def _frame(cell: db.Cell, name: str, outer: db.DBox, width: float) -> list[db.DBox]:
+    return [rect(cell, name, box.left, box.bottom, box.right, box.top) for box in frame(outer, width)]
 
 
 def _squares_round(cell: db.Cell, name: str, centre: db.DBox, size: float, pitch: float):
@@ -59,13 +69,13 @@ def draw_ring(cell: db.Cell, inner: db.DBox, width: float, kind: str) -> dict:
     # contacts and li on the centre line
     half = width / 2
     centre = db.DBox(outer.left + half, outer.bottom + half, outer.right - half, outer.top - half)
-    _squares_round(cell, "licon", centre, LICON, LICON_PITCH)
+    _squares_round(cell, "licon", centre, LICON, RING_LICON_PITCH)
     # li and met1 cover their cuts with the one-axis margin on every side, so the corner cuts pass too
     li_width = LICON + 2 * tech.LI_LICON_END
     _frame(cell, "li", centre.enlarged(li_width / 2, li_width / 2), li_width)
 
     # met1 over the li
-    _squares_round(cell, "mcon", centre, MCON, MCON_PITCH)
+    _squares_round(cell, "mcon", centre, MCON, RING_MCON_PITCH)
     met1_width = max(MCON + 2 * tech.CUTS["mcon"]["above"][1], via_stack.minimum_side("via1"))
     metal = _frame(cell, "met1", centre.enlarged(met1_width / 2, met1_width / 2), met1_width)
     return {"outer": outer, "met1": metal}
