@@ -23,6 +23,13 @@ drain. The amplifier in ``ols_ctrl`` compares SNS (the RS/MS node) with
 REF = VIN - IREF RREF and moves GATE until they are equal, so MS carries
 IREF RREF/RS and MP carries N times that.
 
+RP is not one resistor. MP is cut into 50 segments of 8 fingers, and each
+segment has its own pair of resistor units in its source (RP/50 each), so the
+degeneration is a ballast per segment. The ratio is the same: every segment
+carries IREF RREF/(RP 50), and MS with RS sits in a segment of its own (the
+sense span below). The reason is the cost of simulating the extracted block
+(Simulation cost, below).
+
 RP, RS and RREF are drawn from one resistor unit, so every ratio is a ratio of
 whole units. With P units in parallel for RP, S in series for RS and K in
 series for RREF, N = P S and the limit is
@@ -44,24 +51,28 @@ Devices
      - Role
    * - MP
      - pfet_01v8
-     - 400 fingers of 10 um at L 0.15 um, 5 rows of 80
-     - switch, source SP, drain VOUT, body VIN
+     - 400 fingers of 10 um at L 0.15 um, in 50 spans of 8 fingers over 3 rows
+     - switch, 50 source segments, drain VOUT, body VIN
    * - MS
      - pfet_01v8
-     - 2 fingers of 10 um at L 0.15 um, at the centre of the middle row
+     - 2 fingers of 10 um at L 0.15 um, at the centre of the sense span
      - sense copy, source SNS, drain VOUT
+   * - MD
+     - pfet_01v8
+     - 6 fingers of 10 um at L 0.15 um beside MS, source and drain on VOUT
+     - dummies of the sense span, gate on GATE
    * - RP
      - res_generic_po
-     - 100 units in parallel
-     - VIN to SP
+     - 100 units, 2 in parallel in the source of each span
+     - VIN to each segment
    * - RS
      - res_generic_po
-     - 2 units in series
-     - VIN to SNS
+     - 2 units in series, the two units of the sense span
+     - VIN (Kelvin point) to SNS
    * - RREF
      - res_generic_po
      - 249 units in series
-     - VIN to REF, carries IREF
+     - VIN (Kelvin point) to REF, carries IREF
    * - CREF
      - cap_mim_m3_1
      - 2 plates of 35.2 x 35.2 um, top plate on REF
@@ -70,6 +81,9 @@ Devices
      - diode_pw2nd_05v5
      - 8 n+ fingers of 4 x 30 um in their own p-tap ring
      - clamps VOUT below VSS
+
+The dummies add 60 um of gate to GATE (1.5% of MP's), which the loop model
+must count in GATE's capacitance.
 
 The resistor unit
 ~~~~~~~~~~~~~~~~~
@@ -90,58 +104,82 @@ each poly contact is about 150 ohm, so the 22 contacts of a head add about
 0.84 ohm (body and heads), which puts the sense voltage at the limit near
 42 mV, and RREF is 249 units, about 21 kohm.
 
-MS at the centre
+The switch array
 ~~~~~~~~~~~~~~~~
 
-MS is the pair of fingers on either side of one source stripe at the centre of
-the middle row. Each MS finger then has exactly the contacts and neighbours of
-an inner MP finger: its source stripe is shared with one other finger, like
-every inner MP source stripe, and its drain stripes are shared with MP. Its
-centroid is the array's centroid. We did not spread single MS fingers over the
-row ends, although the plan asks for MS spread through the array: with two
-fingers in all, a lone finger at a row end owns a whole source stripe, which
-halves its contact resistance (about 20 ohm per stripe in extraction) and
-moves its source by a few mV against MP's, worth several percent of the limit.
-Spreading two pairs would need fingers of 5 um and 800 MP fingers, which the
-design review ruled out for extraction size and CI time.
+The array has 3 rows of 17 spans. A span is 8 fingers at a 0.56 um stripe
+pitch, which is exactly one resistor unit pitch (4.48 um), with drain stripes
+on the span boundaries and every source stripe shared by two fingers. Under
+each span sit its two units, one above the other, bodies vertical. The bottom
+head of each unit is on VIN and its top head feeds the span: a met2 link runs
+from each top head (the lower unit's over the upper unit) into a met2 band
+across the bottom of the row, which joins the span's 4 source stripes. No wire
+joins the sources of two spans.
 
-Layout
-~~~~~~
+From the bottom, a row is: the lower unit, a 0.6 um gap, the upper unit, the
+n-tap piece of each span, the poly gate bar, and the 10 um diffusion. The row
+pitch is 25.7 um. Each row of fingers sits in an n-well of its own with its
+tap pieces, so no p+ diffusion is more than about 11 um from a tap (Magic's
+LU.3 allows 15 um). The units sit on the p-substrate between the wells.
 
-The cell is one column. From the bottom: the clamp diode in its p-tap ring,
-the VOUT bus, the switch array in its two guard rings, a routing channel, the
-RP/RS bank, the RREF bank and CREF. All ports are on met1 to met4 at the left
-edge, where ``ols_ctrl`` will sit.
+The drains of a span join on a met2 piece across the middle of the row, and
+one line of via2 blocks takes them up to a 3 um met3 VOUT band along the row.
+The bands run out at both ends of the array into 8 um met3 spines, which run
+down over the rings into the VOUT bus, with the clamp diode under the bus.
+Each row's gate bar is poly alone, contacted only at its left end, where a
+met2 spine joins the three bars and runs to the GATE pin. The bar is about
+11 kohm end to end. In an RC ladder of the bar the gate of the mean finger
+lags by 0.55 deg at 230 kHz (layout review), and no DC flows in GATE.
 
-The array rows alternate a poly gate bar and an n-tap strip between them, so
-no p+ diffusion is more than 15 um from a well tie (Magic's LU.3) and every row
-is contacted at one end of its gates at least. Source and drain stripes rise on
-met1 to two met2 straps per row, and met3 straps cross all rows: source straps
-leave at the top into the RP bank's SP bar, drain straps at the bottom into the
-VOUT bus. The sense pair's source stripe leaves on its own met3 line up the
-middle of the array into the RS lead.
+VIN comes down from a met5 plate over the array. Each row has a met4 rail
+over its two rows of units, split in two at the Kelvin lane, and each half
+rail reaches the plate through two via4 blocks near its ends. In each span the
+bottom heads of both units and the tap piece join on met3 and reach the rail
+through one via3 block. The plate runs on over the rings into the VIN bus,
+where the VIN pin sits, and CREF's bottom plate joins the bus.
 
 MP sits in an n-tap ring tied to VIN, inside a p-tap ring tied to VSS, both
-contacted all the way round. Extraction carries no substrate coupling, so a
-missing ring would not show in any simulation. Our own check,
+contacted all the way round (licons at a 0.65 um pitch). The n-ring has an
+n-well frame of its own, apart from the rows' wells, and is tied to the plate
+at one corner. Extraction carries no substrate coupling, so a missing ring
+would not show in any simulation. Our own check,
 ``python -m orglimitsizer.checks.guard_ring``, finds MP's p+ transistor
 diffusion and requires both closed rings around it, each with contacts at
 most 1.0 um apart along its centre line and an li loop over them. The fault
 ``guard_ring_removed`` drops the rings' tap diffusion in a copy, and the check
-must fail on it.
+must fail on it. The check does not trace a ring to its supply, so a missing
+n-ring tie would pass it (row ``case:ring_tie`` in ``signoff/pending``).
 
-The RS and RREF tops meet at one point of the VIN bus (the Kelvin point at the
-top of the RS lead), so a drop along the VIN bus does not reach the comparison
-of SNS with REF.
+The sense span
+~~~~~~~~~~~~~~
+
+The centre span of the middle row holds MS and RS. Its stripes are all on
+VOUT except the centre one, which is SNS, so MS is the finger pair on either
+side of that stripe and has exactly the contacts and neighbours of two inner
+MP fingers. The other six fingers of the span have source and drain on VOUT.
+Its two units are RS in series: the lower unit's bottom head is the Kelvin
+point, its top head joins the upper unit's bottom head on met1, and the upper
+unit's top head feeds the SNS stripe. Per unit of conductance, MS has the
+same finger width as a segment (4 fingers per unit), so the sense span is a
+copy of an MP segment at 1/8 of its current.
+
+A met4 lane runs from the Kelvin point up the sense span and on to RREF's top
+(under the VIN bus on met2), so SNS and REF both hang from RS's own top head
+and a drop in VIN does not reach their difference. SNS leaves on met4 over the
+middle row's VOUT band, which shields it from the sources, to the left edge.
 
 Measured
 ~~~~~~~~
 
 ``ols_power`` is clean in the kit's DRC (KLayout deck and Magic's full rules),
-matches its netlist in LVS, and passes the LEF check. Its area is
-27,275 um2. The on-resistance below is the ``ron`` bench (10 mA from VIN to
-VOUT with GATE held at VSS) on the netlist that ``signoff`` extracts with wire
-resistance, from the sign-off run of ``make test`` on this release.
+matches its netlist in LVS with pins and device sizes (50 MP segments of
+8 fingers, 100 RP units, MS, the dummies as one device, RS, RREF, CREF and
+DCL), and passes the LEF check. Its area is 29,697 um2 (27,275 um2 for the
+first layout), most of the growth in the 8 um VOUT spines. The on-resistance
+below is the ``ron`` bench (10 mA from VIN to VOUT with GATE held at VSS) on
+the netlist that ``signoff`` extracts with wire resistance, from the
+sign-off run of ``make test`` on this release. The first layout gave 2.115
+(tt) and 2.497 ohm (ss_hot).
 
 .. list-table::
    :header-rows: 1
@@ -155,30 +193,36 @@ resistance, from the sign-off run of ``make test`` on this release.
      - ff_cold
      - ff_hot
    * - ron (ohm), at most 3
-     - 2.115
-     - 2.058
-     - 2.190
-     - 2.399
-     - 2.497
-     - 1.847
-     - 1.972
+     - 2.233
+     - 2.176
+     - 2.308
+     - 2.516
+     - 2.615
+     - 1.965
+     - 2.091
 
-The hand calculation in ``tests/test_ron_hand.py`` gives 1.89 ohm at tt: the
+The hand calculation in ``tests/test_ron_hand.py`` gives 1.98 ohm at tt: the
 channel of one finger from a single-device run (328.6 ohm, so 0.821 ohm for
 400 fingers), RP from a single-resistor run of the body (61.1 ohm) with two
 heads of 22 poly contacts at Magic's 152 ohm (0.759 ohm for 100 units), the
-p+ contacts of MP's stripes at Magic's 585 ohm (0.198 ohm), and the met3
-straps out of the array (0.112 ohm). Extraction is 12% higher, mostly because
-it adds spreading in the contact heads and stripes that the hand sum leaves
-out. The test holds the two within a factor of 1.3.
+p+ contacts of MP's stripes at Magic's 585 ohm (0.196 ohm), and the VOUT
+bands and spines (0.208 ohm). Extraction is 13% higher, mostly from the
+spreading in the contact heads and stripes that the hand sum leaves out, and
+from the VOUT bus, which it also leaves out. The test holds the two within a
+factor of 1.3.
+The metal is more than in the first layout, where met3 straps ran straight
+from the array into the VOUT bus. The reviewer of this layout estimated about
+2.95 ohm at ss_hot with Magic's high-corner contact and sheet values and the
+metal at 125 C, which signoff's extraction does not use (row
+``case:ron_high_corner``).
 
 Wire resistance in this extraction depends on how cuts are drawn. Magic lumps
 a merged cut array into one node and treats the metals above and below it as
 one sheet, so a long overlap filled with one array extracts as a single metal.
 Our via stacks and bus joints therefore use square blocks of at most 3 x 3
-cuts, spaced wider than Magic merges them, which brought the extracted metal
-close to sheet values. Each MP finger also has a licon at its middle, without
-which Magic gives a stripe about 177 ohm instead of about 24 ohm.
+cuts, spaced wider than Magic merges them. Each MP finger also has a licon at
+its middle, without which Magic gives a stripe about 177 ohm instead of about
+24 ohm.
 
 Two figures of this extraction are known to read away from the hand values.
 CREF extracts at 5.22 pF against 5.00 pF from the model, because Magic counts
@@ -187,16 +231,212 @@ well resistance per finger in the extraction with wire resistance, so its
 forward drop at 50 mA reads about 1.35 V instead of 0.80 V; the diode only
 matters once VOUT is already far below the turn-off undershoot limit.
 
+Simulation cost
+~~~~~~~~~~~~~~~
+
+Every transient bench of the block runs on the netlist that ``signoff``
+extracts with wire resistance. Signoff reduces Magic's resistor network to
+the device terminals, and a net whose wires form a mesh between hundreds of
+terminals reduces to dense blocks that ngspice then factorises at every
+Newton step. The first ``ols_power`` did exactly that, and its 6 us reference
+transient spent 82% of its time in factorisation. The layout above is drawn
+so that every net is a tree or a short rail: the sources are 50 small
+segments, VIN reaches each row through its own rail and meets the other rows
+only on the met5 plate, GATE is three poly bars on one spine, and the drains
+leave each row on one band.
+
+Two things we read off the extracted netlists decided the floor plan. Magic
+gives every finger's body a node on the n-tap straight above it in the same
+well, and joins the taps of one well through the well's resistance, so with
+one well, a ring and strips across it, all 400 bodies formed one mesh with
+the ring and the strips. The rows now have wells of their own and the ring a
+well frame of its own. Second, in the netlist that signoff writes each net's
+capacitance sits on four of its nodes and the coupling between two nets joins
+those nodes pairwise, so every small net touches four nodes of each large
+net. Fewer small nets (50 segments instead of 100) and no SNS wire over the
+sources made that coupling cheaper.
+
+``make rcgroups`` groups the resistors of Magic's own network by the layout
+region they lie in, and the simulated netlist by net
+(``orglimitsizer.rcgroups``, reading the folder that ``signoff extract``
+writes). The first layout is the main branch at e7e8c22.
+
+.. list-table:: Magic's own network by region
+   :header-rows: 1
+
+   * - Region
+     - First layout, resistors
+     - First layout, nodes
+     - This layout, resistors
+     - This layout, nodes
+   * - switch array (with the units in this layout)
+     - 39,627
+     - 23,929
+     - 27,141
+     - 17,306
+   * - guard rings
+     - 8,155
+     - 5,217
+     - 6,696
+     - 4,112
+   * - clamp diode
+     - 7,676
+     - 4,596
+     - 7,313
+     - 4,677
+   * - RP/RS bank
+     - 4,669
+     - 3,152
+     - none
+     - none
+   * - RREF
+     - 387
+     - 636
+     - 387
+     - 636
+   * - buses, straps and pins of the top cell
+     - 159
+     - 6
+     - 145
+     - 7
+   * - CREF
+     - 5
+     - 7
+     - 5
+     - 6
+   * - total
+     - 60,678
+     - 37,543
+     - 41,687
+     - 26,744
+
+.. list-table:: Simulated netlist by net
+   :header-rows: 1
+
+   * - Net
+     - First layout, resistors
+     - First layout, nodes
+     - This layout, resistors
+     - This layout, nodes
+   * - VIN
+     - 6,448
+     - 386
+     - 3,253
+     - 651
+   * - sources (one net sp, 50 segments here)
+     - 4,244
+     - 683
+     - 20 per segment
+     - 15 per segment
+   * - GATE
+     - 4,179
+     - 574
+     - 1,126
+     - 509
+   * - VOUT
+     - 1,499
+     - 511
+     - 1,461
+     - 523
+   * - all nets
+     - 16,803
+     - 2,804
+     - 7,258
+     - 3,076
+
+``make simcost`` runs the reference transient of the plan on the extracted
+``ols_power`` (``benches/aid/simcost.sp``): an ideal amplifier drives GATE
+from 300 (REF - SNS) through 100 kohm with 500 pF from GATE to VIN, IREF
+ramps from 0 to 2 uA between 1 and 3 us, and VOUT is shorted by 0.1 ohm
+through 20 uH with ``cdom``, at tt, with 20 ns steps. It is a design aid and
+not a test. This machine's speed drifted by a factor of up to 2.5 within the
+session, so we give each pair of figures from runs made one after the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt, 20 ns steps)
+     - First layout
+     - This layout
+   * - 6 us, transient analysis, one run after the other at 22:01
+     - 184.8 s (162.6 s factorisation)
+     - 36.5 s (21.4 s factorisation)
+   * - 6 us, transient analysis, at 20:58 and at 21:31 (attempt 4 below;
+       run one after the other at 22:13, this layout took 40.9 s and
+       attempt 4 43.9 s)
+     - 129.8 s
+     - 15.9 s
+   * - 40 us, CPU in all
+     - 876.5 s at 21:01
+     - 114.5 s at 21:33 (attempt 4); 269.1 s at 22:06, beside another
+       40 us run and a CI run
+   * - fill-ins of the LU factors
+     - 137,877
+     - 59,898
+   * - settled load current at 40 us
+     - 48.08 mA
+     - 48.82 mA
+
+The targets were at most 10 s of transient analysis for the 6 us run and
+80 CPU-s for the 40 us run. Neither is met, and both stand in
+``signoff/pending`` with these figures. The attempts, each extracted and
+timed the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - Fill-ins
+     - Result
+   * - 1
+     - RP units under the rows, one unit per segment of 4 fingers, a met4
+       VIN strap down every column, one n-well for the whole array with the
+       ring and tap strips in it
+     - not kept
+     - 6 us run 202 s, worse than the first layout: the VIN strap of every
+       column joined all rows, and the bodies meshed with the ring and strips
+   * - 2
+     - rows in wells of their own, the n-ring in a well frame of its own
+     - not kept
+     - 6 us run 35.9 s against 129.8 s for the first layout
+   * - 3
+     - VIN per row on met4 rails meeting on a met5 plate; gate bars
+       contacted at one end only; both units of a span under the row
+     - 74,133
+     - fill-ins halved
+   * - 4
+     - two units per segment (50 segments), SNS moved over the VOUT band,
+       VOUT bands 3 um
+     - 60,458
+     - 6 us run 15.9 s (21:31) and 40 us run 97 s of transient analysis;
+       with 8 um VOUT spines and thinned ring cuts this is the layout above
+   * - 5
+     - n-tap pieces above the rows, fed by met4 teeth from the rails
+     - 75,387
+     - no gain, and the teeth cross the SNS line; dropped
+   * - 6
+     - four units per segment (26 segments)
+     - about the same
+     - no gain measured; dropped
+
+What is left is mostly the 408 finger devices themselves: with every segment
+merged into one node the 1 us form factorises about 2.4 times faster, and
+ngspice loads the devices for about a quarter of the run. Fewer, wider
+fingers would cut both, but MS would then be one finger of 20 um (N = 200) or
+N would change, which is a change of the plan.
+
 Known weakness of the sense copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MS's source path carries none of the metal that MP's source current crosses
-between the VIN pin and the fingers. In this extraction that metal is about
-0.15 ohm against RP's 0.84 ohm. By our estimate it lowers the current MP
-carries for a given MS current by about 4% in saturation and 7% in triode.
-The ``limit`` bench of step 2 will measure it. The remedy we expect to use is
-a metal trim of about 200 times that resistance in MS's source path, below
-the point where SNS is tapped, which tracks the bus metal over temperature.
+With the ideal amplifier of ``make simcost`` the extracted block settles at
+48.82 mA at tt, against 48.08 mA for the first layout and 50.19 mA for the
+schematic. The limit moved because the metal in MP's source path changed:
+each segment's source is now a few micrometres of met2 from its own units,
+where the first layout ran all sources through met3 straps and the bank's
+bars. What is left of the offset is VIN metal between the rails and the
+Kelvin point and the drain metal; we have not separated the two. The
+``limit`` bench of step 2 will measure it at every corner.
 
 Rules for the parts not built yet
 ---------------------------------

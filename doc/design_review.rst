@@ -191,3 +191,72 @@ below. They have not been reviewed again in that form, which the row
      - The figure is corrected, and the release starts once VIN - SNS is
        below 3 mV (about 4 mA).
      - ``short`` bench with a 3-sigma offset (step 2).
+
+Review of the power half layout
+-------------------------------
+
+The power half was redrawn so that its extraction with wire resistance is
+cheap to simulate (``doc/design.rst``, The switch array and Simulation cost).
+The segmentation changes how the sense copy is built: RP is now 50 segments
+of two units each, and MS with RS sits in a span of its own as a copy of a
+segment at 1/8 of its current, with RS's top head as the Kelvin point for
+both SNS and REF. The amended plan went to a reviewer who had no part in it
+and was given only the requirements, the plan and the amendment. The reviewer
+worked from hand calculations, ngspice runs of single kit devices and an RC
+ladder of the gate bar, and a small Magic test cell of the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1. The 40 us reference run costs about 115 CPU-s against the 80 CPU-s
+       budget, so the ``short`` and ``powerup`` benches of the plan would need
+       about 145 to 150 CPU-minutes in CI against 120.
+     - Blocks landing once every bench exists.
+     - None in the layout yet (six attempts in ``doc/design.rst``). The
+       benches of step 2 must plan their CI cases against the measured cost:
+       transient benches at tt and two extreme corners, only the
+       ``powerup`` cases that gate a row in CI and the rest in the long
+       form, dropout cases started from the limit's operating point.
+     - ``make simcost``, rows ``simcost:tran_6us`` and ``simcost:cpu_40us``
+       in ``signoff/pending``, and the stage times that ``.ci/run`` prints.
+   * - 2. On-resistance at ss_hot with Magic's high-corner contact and sheet
+       values and the metal at 125 C comes to about 2.95 ohm by hand, against
+       3 ohm. Signoff's extraction uses the nominal values.
+     - Thin margin that no bench shows.
+     - The VOUT spines were widened from 4 to 8 um (2.732 to 2.615 ohm at
+       ss_hot on signoff's extraction). A shorter VOUT route out of the
+       middle of each band is left open.
+     - Row ``on_resistance`` at every corner, and
+       ``case:ron_high_corner`` in ``signoff/pending``.
+   * - 3. The n-ring sits in a well frame of its own and is tied to VIN at
+       one corner. In a Magic test cell an n-tap ring in its own well, tied
+       to nothing, passed DRC and did not appear in the extraction, so a
+       missing tie would pass DRC, LVS, every bench and our guard ring check.
+     - A guard ring that can float unseen.
+     - Open: the guard ring check must trace the n-ring to VIN and the
+       p-ring to VSS.
+     - ``tests/test_guard_ring.py`` ``test_rings_tied_to_nothing_fail``, a
+       listed miss (expected to fail until the check traces ties), and
+       ``case:ring_tie`` in ``signoff/pending``.
+   * - 4. The amendment stated 100 MP segments; the floor plan gives 50 of 8
+       fingers, and the six dummies of the sense span are a device of the
+       schematic.
+     - Wrong count in the amendment.
+     - The design notes give the counts that the generator writes (50 MP
+       segments, 100 RP units, one dummy device of 6 fingers), and note that
+       the loop model must count the dummies' gate.
+     - The netgen report of ``signoff run``.
+
+The reviewer also found these sound: the gate bar fed from one end (the
+mean finger lags by 0.55 deg at 230 kHz in an RC ladder of the bar), the
+scaling of the sense span and its centroid, the Kelvin point against the VIN
+drops (about 0.5% of the limit per mV between MP's heads and the Kelvin head),
+the kit's rules of the row stack-up (poly.9, poly.4, difftap.3, nwell.2a and
+LU.3), the ripple path and self-heating (about 0.3% of the limit). Not
+checked: electromigration, the limit at other corners, the real amplifier,
+the clamp's substrate injection, mismatch and area.
