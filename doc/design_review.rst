@@ -225,7 +225,7 @@ ladder of the gate bar, and a small Magic test cell of the ring.
      - ``make simcost``, rows ``simcost:tran_6us`` and ``simcost:cpu_40us``
        in ``signoff/pending``, and the stage times that ``.ci/run`` prints.
    * - 2. On-resistance at ss_hot with Magic's high-corner contact and sheet
-       values and the metal at 125 C comes to about 2.95 ohm by hand, against
+       values and the metal at 125 C comes to about 2.95 ohm, against
        3 ohm. Signoff's extraction uses the nominal values.
      - Thin margin that no bench shows.
      - The VOUT spines were widened from 4 to 8 um (2.732 to 2.615 ohm at
