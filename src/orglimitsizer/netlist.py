@@ -25,9 +25,8 @@ def _chain(prefix: str, start: str, end: str, units: int, size: str) -> list[str
 
 def segment_names(power: Power) -> list[str]:
     """Source node of each span but the sense span, row by row."""
-    centre = (power.mp.rows // 2, power.mp.spans_per_row // 2)
     return [f"sp_{row}_{span}" for row in range(power.mp.rows) for span in range(power.mp.spans_per_row)
-            if (row, span) != centre]
+            if (row, span) != power.mp.sense_span]
 
 
 def power_lines(power: Power) -> list[str]:

@@ -19,7 +19,7 @@ SPAN_UNITS = 2
 class Switch(Checked):
     finger_width: object = quantity("um", doc="width of one gate finger")
     length: object = quantity("um", doc="gate length")
-    rows: object = count(doc="finger rows, each between a row of RP units below and above")
+    rows: object = count(doc="finger rows, each over its own two rows of RP units")
     spans_per_row: object = count(doc="spans in each row; a span is 8 fingers under two RP units")
 
     def check(self):
@@ -31,6 +31,11 @@ class Switch(Checked):
     @property
     def spans(self) -> int:
         return self.rows * self.spans_per_row
+
+    @property
+    def sense_span(self) -> tuple[int, int]:
+        """Row and span of MS with RS, at the centre of the array."""
+        return self.rows // 2, self.spans_per_row // 2
 
 
 @dataclasses.dataclass

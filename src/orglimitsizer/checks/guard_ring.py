@@ -26,14 +26,11 @@ GAP_SEARCH = (0.2, 0.4, 0.8, 1.6, 3.2, 6.4)
 PASSED, FAILED, UNREADABLE = 0, 1, 2
 
 
-
 @dataclasses.dataclass
 class Result:
     passed: bool
     lines: list[str]
     status: int = PASSED
-
-
 
 
 @dataclasses.dataclass

@@ -93,9 +93,7 @@ def stripe_net(index: int, sense: bool) -> str:
     """Net of stripe `index` (0 to 7) of a span; the span's stripe 8 is the next span's 0."""
     if sense:
         return "SNS" if index == SPAN_FINGERS // 2 else "D"
-    if index % 2 == 0:
-        return "D"
-    return "S"
+    return "D" if index % 2 == 0 else "S"
 
 
 def draw(layout: db.Layout, power: Power, name: str = "ols_power_switch") -> Drawn:
@@ -105,11 +103,8 @@ def draw(layout: db.Layout, power: Power, name: str = "ols_power_switch") -> Dra
     shape = unit_shape(power.unit)
     length = power.mp.magnitude("length", "um")
     step = snap(shape.pitch / SPAN_FINGERS)
-    if step < pfet.pitch(length) - 1e-9:
-        raise ValueError(f"unit pitch {shape.pitch} um leaves {step} um per finger, under the "
-                         f"{pfet.pitch(length)} um that L = {length} um needs")
     frame = Frame(step, power.mp.magnitude("finger_width", "um"), shape.height, power.mp.rows, power.mp.spans_per_row)
-    sense = (frame.rows // 2, frame.spans // 2)
+    sense = power.mp.sense_span
     inset = snap((frame.span_width - shape.width) / 2)
 
     def pad(span: int, y: float, which: str) -> db.DBox:
