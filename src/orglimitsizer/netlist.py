@@ -4,14 +4,22 @@ from __future__ import annotations
 
 import pathlib
 
+from . import ctrl
 from .params import SPAN_FINGERS, SPAN_UNITS, Limiter, Power
 
+NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_generic_po"
+RHIGH = "sky130_fd_pr__res_high_po_0p35"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
 
-PORTS = {"ols_power": ["VIN", "VOUT", "VSS", "GATE", "SNS", "REF"]}
+PORTS = {
+    "ols_power": ["VIN", "VOUT", "VSS", "GATE", "SNS", "REF"],
+    "ols_ctrl": ctrl.PORTS,
+    "ols_limiter": ["VIN", "VOUT", "VSS", "EN", "IBIAS", "SNS", "REF"],
+}
+RHIGH_WIDTH = 0.35
 
 
 def _um(value) -> str:
@@ -57,10 +65,50 @@ def power_lines(power: Power) -> list[str]:
     return lines
 
 
+def device_lines(device: ctrl.Device) -> list[str]:
+    size = f"w={device.width:g} l={device.length:g}"
+    if device.kind in (ctrl.NFET, ctrl.PFET):
+        model = NFET if device.kind == ctrl.NFET else PFET
+        return [f"X{device.name} {' '.join(device.nets)} {model} {size} m={device.fingers}"]
+    if device.kind == ctrl.MIM:
+        return [f"X{device.name} {' '.join(device.nets)} {MIM} {size} m={device.fingers}"]
+    if device.width != RHIGH_WIDTH:
+        raise ValueError(f"{device.name}: res_high_po strip of {device.width} um; the netlist knows only "
+                         f"the {RHIGH_WIDTH} um one")
+    first, last = device.nets
+    nodes = [first] + [f"{device.name.lower()}_{k}" for k in range(1, device.fingers)] + [last]
+    return [f"X{device.name}_{k} {nodes[k]} {nodes[k + 1]} VSS {RHIGH} l={device.length:g}"
+            for k in range(device.fingers)]
+
+
+def ctrl_lines(limiter: Limiter) -> list[str]:
+    lines = [".subckt ols_ctrl " + " ".join(PORTS["ols_ctrl"])]
+    for device in ctrl.devices(limiter.ctrl):
+        lines += device_lines(device)
+    return lines + [".ends ols_ctrl"]
+
+
+def limiter_lines() -> list[str]:
+    return [".subckt ols_limiter " + " ".join(PORTS["ols_limiter"]),
+            "Xpower VIN VOUT VSS GATE SNS REF ols_power",
+            "Xctrl VIN VSS EN IBIAS GATE SNS REF ols_ctrl",
+            ".ends ols_limiter"]
+
+
 def write(limiter: Limiter, folder: str | pathlib.Path, source: str) -> list[pathlib.Path]:
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "ols_power.spice"
-    header = [f"* ols_power, written by orglimitsizer.netlist from {source}"]
-    path.write_text("\n".join(header + power_lines(limiter.power)) + "\n")
-    return [path]
+    bodies = {
+        "ols_power": power_lines(limiter.power),
+        "ols_ctrl": ctrl_lines(limiter),
+        "ols_limiter": limiter_lines(),
+    }
+    paths = []
+    for cell, body in bodies.items():
+        path = folder / f"{cell}.spice"
+        header = [f"* {cell}, written by orglimitsizer.netlist from {source}"]
+        if cell == "ols_limiter":
+            header += [".include ols_power.spice", ".include ols_ctrl.spice"]
+        path.write_text("\n".join(header + body) + "\n")
+        paths.append(path)
+    return paths

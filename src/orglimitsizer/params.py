@@ -110,8 +110,72 @@ class Power(Checked):
 
 
 @dataclasses.dataclass
+class Fet(Checked):
+    width: object = quantity("um", doc="width of one finger")
+    length: object = quantity("um", doc="gate length")
+    fingers: object = count(doc="fingers in parallel")
+
+
+@dataclasses.dataclass
+class Resistor(Checked):
+    width: object = quantity("um", doc="body width of the res_high_po strip")
+    length: object = quantity("um", doc="body length, head to head")
+    segments: object = count(doc="strips in series")
+
+
+@dataclasses.dataclass
+class Ctrl(Checked):
+    bias: Fet = table(doc="nfet mirror unit of the IBIAS line; its diode has bias_fingers of them")
+    bias_fingers: object = count(doc="fingers of the IBIAS diode")
+    tail_fingers: object = count(doc="fingers of the tail source")
+    iref_fingers: object = count(doc="fingers of the IREF sink; equal to bias_fingers for IREF = IBIAS")
+    fold: Fet = table(doc="pfet unit of the fold sources and of the PMOS bias line")
+    fold_fingers: object = count(doc="fingers of each fold source")
+    fold_bias_fingers: object = count(doc="fingers of the PMOS bias diode")
+    fold_bias_feed: object = count(doc="bias units feeding the PMOS bias diode")
+    cascode_bias: Fet = table(doc="pfet diode that sets the PMOS cascode gate")
+    cascode_bias_feed: object = count(doc="bias units feeding the cascode bias diode")
+    ncascode_bias: Fet = table(doc="nfet diode that sets the NMOS cascode gate")
+    input: Fet = table(doc="each device of the input pair")
+    pcascode: Fet = table(doc="each PMOS cascode")
+    ncascode: Fet = table(doc="each NMOS cascode of the bottom mirror")
+    mirror: Fet = table(doc="mirror unit; M1 is one unit, M2 split_ratio units, M3 both")
+    split_ratio: object = count(doc="W2 over W1 of the Split & Filter diode")
+    rf: Resistor = table()
+    cf: MimCap = table()
+    switch_n: Fet = table(doc="nfet of the transmission gate from the amplifier to GATE")
+    switch_p: Fet = table(doc="pfet of that transmission gate")
+    pullup: Fet = table(doc="one device of the bias-free weak pull-up stack")
+    pullup_stack: object = count(doc="devices in series in the weak pull-up")
+    release: Fet = table(doc="pfet source of the release current, on the PMOS bias line")
+    hold: Fet = table(doc="strong hold pfet")
+    ramp_cap: MimCap = table()
+    ramp_sink: Fet = table(doc="nfet on the IBIAS line that discharges the ramp node")
+    ramp_done_fingers: object = count(doc="bias units of the IREF replica that detects the end of the ramp")
+    ramp_done_source: Fet = table(doc="pfet on the PMOS bias line against the IREF replica")
+    replica_source: Fet = table(doc="pfet on the PMOS bias line feeding the replica diode")
+    replica_fingers: object = count(doc="mirror units of the replica diode")
+    replica_rf: Resistor = table()
+    replica_cf: MimCap = table()
+    detector_fingers: object = count(doc="mirror units of the settle detector")
+    detector_source: Fet = table(doc="pfet on the PMOS bias line against the settle detector")
+    bias_detector_fingers: object = count(doc="bias units of the bias-present detector")
+    bias_pullup_stack: object = count(doc="devices of the pull-up stack in series against the bias-present detector")
+    mp_replica: Fet = table(doc="pfet copy of an MP finger that shows whether MP still conducts")
+    mp_replica_sink: Fet = table(doc="nfet on the IBIAS line against the MP replica")
+    logic_n: Fet = table()
+    logic_p: Fet = table()
+
+    def check(self):
+        if self.iref_fingers != self.bias_fingers:
+            raise ParameterError(f"{self.where}.iref_fingers: {self.iref_fingers} fingers against the "
+                                 f"diode's {self.bias_fingers} would scale IREF away from IBIAS")
+
+
+@dataclasses.dataclass
 class Limiter(Checked):
     power: Power = table()
+    ctrl: Ctrl = table()
 
 
 def load(path: str | pathlib.Path) -> Limiter:
