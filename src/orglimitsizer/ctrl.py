@@ -79,7 +79,8 @@ def devices(ctrl: Ctrl) -> list[Device]:
     split = ctrl.split_ratio
     out = [
         # bias lines
-        _fet("MB0", NFET, "IBIAS", "IBIAS", "VSS", bias, ctrl.bias_fingers),
+        _fet("MB0C", NFET, "IBIAS", "nc", "b0", ctrl.ncascode),
+        _fet("MB0", NFET, "b0", "IBIAS", "VSS", bias, ctrl.bias_fingers),
         _fet("MBT", NFET, "tail", "IBIAS", "VSS", bias, ctrl.tail_fingers),
         _fet("MBP", NFET, "pb", "IBIAS", "VSS", bias, ctrl.fold_bias_feed),
         _fet("MPB", PFET, "pb", "pb", "VIN", fold, ctrl.fold_bias_fingers),
@@ -115,14 +116,18 @@ def devices(ctrl: Ctrl) -> list[Device]:
         _fet("MRS", PFET, "GATE", "relb", "rl", ctrl.logic_p),
         _fet("MHOLD", PFET, "GATE", "holdb", "VIN", ctrl.hold),
 
-        # IREF and its ramp
-        _fet("MIREF", NFET, "REF", "vr", "VSS", bias, ctrl.iref_fingers),
-        _fet("MVN", NFET, "IBIAS", "en", "vr", ctrl.logic_n),
-        _fet("MVP", PFET, "IBIAS", "enb", "vr", ctrl.logic_p),
-        _cap("CR", "vr", ctrl.ramp_cap),
-        _fet("MRW", NFET, "vr", "enb", "rs", ctrl.logic_n),
+        # IREF, ramped to zero through its cascode gate on a bias line of its own
+        _fet("MIREFC", NFET, "REF", "vc", "ir", ctrl.ncascode),
+        _fet("MIREF", NFET, "ir", "IBIAS", "VSS", bias, ctrl.iref_fingers),
+        _fet("MPR", PFET, "nr", "pb", "VIN", fold, 1),
+        _fet("MNR", NFET, "nr", "nr", "VSS", ctrl.ncascode_bias),
+        _fet("MVN", NFET, "nr", "en", "vc", ctrl.ramp_switch),
+        _fet("MVP", PFET, "nr", "enb", "vc", ctrl.ramp_switch),
+        _cap("CR", "vc", ctrl.ramp_cap),
+        _fet("MRW", NFET, "vc", "enb", "rs", ctrl.logic_n),
         _fet("MRK", NFET, "rs", "IBIAS", "VSS", ctrl.ramp_sink),
-        _fet("MDD", NFET, "rd", "vr", "VSS", bias, ctrl.ramp_done_fingers),
+        _fet("MDD", NFET, "rdc", "IBIAS", "VSS", bias, ctrl.ramp_done_fingers),
+        _fet("MDDC", NFET, "rd", "vc", "rdc", ctrl.ncascode),
         _fet("MDP", PFET, "rd", "pb", "VIN", ctrl.ramp_done_source),
 
         # mirror-settled replica
@@ -136,11 +141,14 @@ def devices(ctrl: Ctrl) -> list[Device]:
 
         # bias present
         _fet("MBD", NFET, "bpn", "IBIAS", "VSS", bias, ctrl.bias_detector_fingers),
+        _cap("CBD", "bpn", ctrl.bias_detector_cap),
         *_stack("MBU", "VIN", "bpn", "VSS", ctrl.pullup, ctrl.bias_pullup_stack),
 
-        # MP still conducting
-        _fet("MRM", PFET, "hd", "GATE", "VIN", ctrl.mp_replica),
-        _fet("MHD", NFET, "hd", "IBIAS", "VSS", ctrl.mp_replica_sink),
+        # MP still conducting: a finger of MP whose drain a common-gate nfet holds near VSS
+        _fet("MRM", PFET, "hc", "GATE", "VIN", ctrl.mp_replica),
+        _fet("MHS", NFET, "hc", "IBIAS", "VSS", bias, ctrl.mp_replica_sink),
+        _fet("MHC", NFET, "hd", "IBIAS", "hc", ctrl.mp_replica_cascode),
+        _fet("MHT", PFET, "hd", "pb", "VIN", ctrl.mp_replica_threshold),
     ]
 
     # enable logic, static CMOS from VIN

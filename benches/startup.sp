@@ -1,0 +1,20 @@
+* startup: EN rises into 180 ohm and cdom, from the disabled state with the bias present
+
+Xdut vin vout vss en ibias sns ref ols_limiter
+Vin vin 0 {vdd}
+Vss vss 0 0
+Iibias vin ibias 2u
+Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
+Rload vout vss 180
+Cdom vout vss {cdom}
+
+.control
+tran 50n 25u
+meas tran ton find time when v(vout) = {0.9 * vdd} rise=1
+meas tran ipeak max i(vin)
+meas tran ibefore avg i(vin) from=0.2u to=0.9u
+let ton_us = (ton - 1.01u) * 1e6
+let inrush_ma = -1000 * ipeak
+echo "ton_us = $&ton_us"
+.endc
+.end
