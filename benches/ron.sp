@@ -1,11 +1,14 @@
-* ron: VIN to VOUT of ols_power at 10 mA with GATE held at VSS
+* ron: VIN to VOUT of the enabled ols_limiter at 10 mA
 
-Xdut vin vout vss gate sns ref ols_power
+Xdut vin vout vss en ibias sns ref ols_limiter
 Vin vin 0 {vdd}
 Vss vss 0 0
-Vgate gate vss 0
+Ven en 0 {vdd}
+Iibias vin ibias 2u
 Iload vout vss 10m
 Cdom vout vss {cdom}
+
+.nodeset v(xdut.gate)=0.1
 
 .control
 op

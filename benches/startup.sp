@@ -9,12 +9,13 @@ Rload vout vss 180
 Cdom vout vss {cdom}
 
 .control
-tran 50n 25u
-meas tran ton find time when v(vout) = {0.9 * vdd} rise=1
-meas tran ipeak max i(vin)
-meas tran ibefore avg i(vin) from=0.2u to=0.9u
+tran 50n 21u
+let ratio = v(vout) / v(vin)
+meas tran ton when ratio = 0.9 rise=1
+meas tran ipeak min i(vin)
 let ton_us = (ton - 1.01u) * 1e6
 let inrush_ma = -1000 * ipeak
 echo "ton_us = $&ton_us"
+echo "inrush_ma = $&inrush_ma"
 .endc
 .end
