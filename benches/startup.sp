@@ -17,5 +17,12 @@ let ton_us = (ton - 1.01u) * 1e6
 let inrush_ma = -1000 * ipeak
 echo "ton_us = $&ton_us"
 echo "inrush_ma = $&inrush_ma"
+
+* soft-start slope of GATE while MP is still off, for the hand check
+let drive = v(vin) - v(xdut.gate)
+meas tran upper when drive = 0.2 rise=1
+meas tran lower when drive = 0.6 rise=1
+let gate_slope_v_us = 0.4 / ((lower - upper) * 1e6)
+echo "gate_slope_v_us = $&gate_slope_v_us"
 .endc
 .end
