@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost ampgain clean
 
 all: views signoff
 
@@ -75,3 +75,18 @@ test: views
 
 clean:
 	rm -rf build
+
+# design aid, not a test: open-loop gain, offset and bias currents of ols_ctrl at every corner
+AMPGAIN_CORNERS := tt:tt:27:1.8 tt_cold:tt:-40:1.8 tt_hot:tt:125:1.8 ss_cold:ss:-40:1.62 ss_hot:ss:125:1.62 ff_cold:ff:-40:1.98 ff_hot:ff:125:1.98
+ampgain: build/spice/ols_ctrl.spice
+	@mkdir -p build/ampgain
+	@for corner in $(AMPGAIN_CORNERS); do \
+		set -- $$(echo $$corner | tr : ' '); name=$$1; process=$$2; temp=$$3; vdd=$$4; \
+		sed -e "s|@MODELS@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@PROCESS@|$$process|" \
+			-e "s|@SPICE@|$(CURDIR)/build/spice|" -e "s|@TEMP@|$$temp|" -e "s|@VDD@|$$vdd|g" \
+			benches/aid/ampgain.sp > build/ampgain/$$name.sp; \
+		printf 'set num_threads=1\n' > build/ampgain/.spiceinit; \
+		(cd build/ampgain && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "ampgain: ngspice failed at $$name" >&2; exit 1; }; \
+		grep -q '^supply_ua = ' build/ampgain/$$name.log || { echo "ampgain: no figures at $$name" >&2; exit 1; }; \
+		echo "$$name $$(grep -E '^[a-z_]+ = ' build/ampgain/$$name.log | tr '\n' ' ')"; \
+	done

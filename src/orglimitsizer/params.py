@@ -68,6 +68,7 @@ class Rings(Checked):
 @dataclasses.dataclass
 class Power(Checked):
     sense_ratio: object = count(minimum=2, doc="N, MP width over MS width")
+    sense_fingers: object = count(minimum=2, doc="MS fingers in the sense span, in pairs about its SNS stripes")
     mp: Switch = table()
     unit: ResistorUnit = table()
     rp_parallel: object = count(doc="units in parallel for RP")
@@ -86,6 +87,9 @@ class Power(Checked):
         if self.rs_series != SPAN_UNITS:
             raise ParameterError(f"{where}.rs_series: RS takes the {SPAN_UNITS} unit slots of the sense span, "
                                  f"not {self.rs_series}")
+        if self.sense_fingers % 2 or self.sense_fingers > SPAN_FINGERS // 2:
+            raise ParameterError(f"{where}.sense_fingers: {self.sense_fingers} fingers cannot sit in pairs about "
+                                 f"SNS stripes of a {SPAN_FINGERS}-finger span")
         slots = SPAN_UNITS * self.mp.spans
         if self.rp_parallel + self.rs_series != slots:
             raise ParameterError(
@@ -98,7 +102,7 @@ class Power(Checked):
 
     @property
     def ms_fingers(self) -> int:
-        return self.mp_fingers // self.sense_ratio
+        return self.sense_fingers
 
     @property
     def mp_width(self):
