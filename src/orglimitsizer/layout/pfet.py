@@ -114,3 +114,83 @@ def _gate_bar_sites(cell: db.Cell, x1: float, x2: float, y: float, sites: list[f
     pads = [rect(cell, "met1", x - MCON / 2 - end, y - MCON / 2 - margin, x + MCON / 2 + end, y + MCON / 2 + margin)
             for x in sites]
     return pads[0]
+
+
+# Segments: fingers of one or more devices on one diffusion, for cells wired from above
+
+IMPLANT = "psdm"
+# Diffusion top to the centre of the gate bar: poly licon to p+ diff
+BAR_GAP = snap(tech.POLY_LICON_PDIFF + LICON / 2)
+# A gate's via sits on its bar between two stripes' vias, so the stripes of a
+# short gate are spread to leave a met2 space either side of it.
+GATE_STEP = 0.9
+VIA1 = tech.CUTS["via1"]["size"]
+VIA1_END = tech.CUTS["via1"]["below"][1]
+GATE_PAD = (0.32, 0.29)      # met1 over the gate's mcon, room for via1 on it
+
+
+@dataclasses.dataclass
+class Point:
+    net: str
+    x: float
+    y: float                 # where its via1 sits (bottom edge)
+
+
+@dataclasses.dataclass
+class Segment:
+    diff: db.DBox
+    stripes: list[Point]
+    gates: list[Point]
+
+
+def segment_step(length: float) -> float:
+    return snap(max(pitch(length), GATE_STEP))
+
+
+def segment_width(length: float, stripes: int) -> float:
+    """Diffusion width of a segment with this many stripes."""
+    end = tech.LICON_GATE + LICON / 2 + tech.DIFF_LICON + 0.025
+    return snap((stripes - 1) * segment_step(length) + 2 * end)
+
+
+def draw_segment(cell: db.Cell, left: float, diff_top: float, width: float, length: float,
+                 nets: list[str], gates: list[tuple[str, int, int]], bar_gap: float = BAR_GAP) -> Segment:
+    """Stripes carrying `nets`, left to right, with a gate between each pair.
+
+    `gates` groups the fingers into devices as (net, first finger, last
+    finger); each group gets a poly bar over the diffusion, bar_gap above its
+    top, contacted once over its first finger. The points are where the
+    caller drops via1 to take each stripe and gate up.
+    """
+    step = segment_step(length)
+    end = tech.LICON_GATE + LICON / 2 + tech.DIFF_LICON + 0.025
+    bar_y = snap(diff_top + bar_gap)
+    row = draw_row(cell, snap(left + end), snap(diff_top - width), width, length, nets,
+                   tech.GATE_EXTENSION, bar_y - diff_top, step)
+
+    # stripes: met1 grown past the top mcon so via1 fits
+    stripes = []
+    for net, metal in row.stripes:
+        x = metal.center().x
+        top = metal.top
+        rect(cell, "met1", x - STRIPE_MET1 / 2, top - VIA1 - VIA1_END, x + STRIPE_MET1 / 2, top + VIA1_END)
+        stripes.append(Point(net, x, snap(top - VIA1)))
+
+    # gate bars, one contact each
+    points = []
+    half = BAR_HEIGHT / 2
+    reach = LICON / 2 + tech.POLY_LICON
+    margin, end_margin = tech.CUTS["mcon"]["above"]
+    for net, first, last in gates:
+        xc = row.gates[first].center().x
+        rect(cell, "poly", min(row.gates[first].left, xc - reach), bar_y - half,
+             max(row.gates[last].right, xc + reach), bar_y + half)
+        rect(cell, "licon", xc - LICON / 2, bar_y - LICON / 2, xc + LICON / 2, bar_y + LICON / 2)
+        rect(cell, "npc", xc - LICON / 2 - tech.NPC_LICON, bar_y - LICON / 2 - tech.NPC_LICON,
+             xc + LICON / 2 + tech.NPC_LICON, bar_y + LICON / 2 + tech.NPC_LICON)
+        rect(cell, "li", xc - LICON / 2 - tech.LI_LICON_END, bar_y - LICON / 2,
+             xc + LICON / 2 + tech.LI_LICON_END, bar_y + LICON / 2)
+        rect(cell, "mcon", xc - MCON / 2, bar_y - MCON / 2, xc + MCON / 2, bar_y + MCON / 2)
+        rect(cell, "met1", xc - GATE_PAD[0] / 2, bar_y - GATE_PAD[1] / 2, xc + GATE_PAD[0] / 2, bar_y + GATE_PAD[1] / 2)
+        points.append(Point(net, snap(xc), snap(bar_y - VIA1 / 2)))
+    return Segment(row.diff, stripes, points)
