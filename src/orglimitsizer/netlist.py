@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import pathlib
 
 from . import ctrl
@@ -81,10 +82,33 @@ def device_lines(device: ctrl.Device) -> list[str]:
             for k in range(device.fingers)]
 
 
+def spice_names(nets: list[str], ports: list[str]) -> dict[str, str]:
+    """SPICE names of the nets, unique without regard to case.
+
+    SPICE folds case, so an inner net spelt like a port (en beside EN) would
+    short the two. Such a net gets a suffix; ports keep their names.
+    """
+    taken = {port.lower() for port in ports}
+    names = {}
+    for net in nets:
+        if net in ports:
+            names[net] = net
+            continue
+        name, k = net, 1
+        while name.lower() in taken:
+            name = f"{net}_{k}"
+            k += 1
+        taken.add(name.lower())
+        names[net] = name
+    return names
+
+
 def ctrl_lines(limiter: Limiter) -> list[str]:
     lines = [".subckt ols_ctrl " + " ".join(PORTS["ols_ctrl"])]
-    for device in ctrl.devices(limiter.ctrl):
-        lines += device_lines(device)
+    devices = ctrl.devices(limiter.ctrl)
+    names = spice_names(ctrl.nets(devices), PORTS["ols_ctrl"])
+    for device in devices:
+        lines += device_lines(dataclasses.replace(device, nets=tuple(names[net] for net in device.nets)))
     return lines + [".ends ols_ctrl"]
 
 
