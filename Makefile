@@ -5,7 +5,8 @@ PY := $(VENV)/bin/python
 PARAMS := design/limiter.params.toml
 CONFIG := signoff/limiter.toml
 SOURCES := $(shell find src -name '*.py') $(PARAMS)
-VIEWS := build/gds/ols_power.gds build/spice/ols_power.spice build/lef/ols_power.lef
+CELLS := ols_power ols_ctrl
+VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice build/lef/$(cell).lef)
 
 # The package is installed in editable mode, which points at the tree it was
 # installed from. A copy of the project (a fault run) must use its own source.

@@ -18,28 +18,50 @@ PINS = {
         "SNS": ("OUTPUT", "ANALOG"),
         "REF": ("INOUT", "ANALOG"),
     },
+    "ols_ctrl": {
+        "VIN": ("INOUT", "POWER"),
+        "VSS": ("INOUT", "GROUND"),
+        "EN": ("INPUT", "SIGNAL"),
+        "IBIAS": ("INPUT", "ANALOG"),
+        "GATE": ("OUTPUT", "ANALOG"),
+        "SNS": ("INPUT", "ANALOG"),
+        "REF": ("INOUT", "ANALOG"),
+    },
+    "ols_limiter": {
+        "VIN": ("INOUT", "POWER"),
+        "VOUT": ("OUTPUT", "POWER"),
+        "VSS": ("INOUT", "GROUND"),
+        "EN": ("INPUT", "SIGNAL"),
+        "IBIAS": ("INPUT", "ANALOG"),
+        "SNS": ("OUTPUT", "ANALOG"),
+        "REF": ("INOUT", "ANALOG"),
+    },
 }
+CELLS = ["ols_power", "ols_ctrl"]
 
 
 def build(arguments) -> int:
-    from .layout import geometry, ols_power
+    from .layout import geometry, ols_ctrl, ols_power
 
     limiter = params.load(arguments.params)
     out = pathlib.Path(arguments.out)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
 
-    # layout
-    gds = out / "gds" / "ols_power.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    layout = geometry.new_layout()
-    ols_power.draw(layout, limiter.power)
-    layout.write(str(gds))
+    # layouts, one file each
+    halves = {"ols_power": lambda layout: ols_power.draw(layout, limiter.power),
+              "ols_ctrl": lambda layout: ols_ctrl.draw(layout, limiter.ctrl)}
+    for cell, drawer in halves.items():
+        layout = geometry.new_layout()
+        drawer(layout)
+        layout.write(str(out / "gds" / f"{cell}.gds"))
 
     # netlist, from the parameters alone
     netlist.write(limiter, out / "spice", arguments.params)
 
-    # abstract, from the layout just written
-    lef.write(gds, "ols_power", out / "lef" / "ols_power.lef", PINS["ols_power"])
-    print(f"built ols_power into {out}")
+    # abstracts, from the layouts just written
+    for cell in CELLS:
+        lef.write(out / "gds" / f"{cell}.gds", cell, out / "lef" / f"{cell}.lef", PINS[cell])
+    print(f"built {', '.join(CELLS)} into {out}")
     return 0
 
 
