@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 PARAMS := design/limiter.params.toml
 CONFIG := signoff/limiter.toml
 SOURCES := $(shell find src -name '*.py') $(PARAMS)
-CELLS := ols_power ols_ctrl
+CELLS := ols_power ols_ctrl ols_limiter
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice build/lef/$(cell).lef)
 
 # The package is installed in editable mode, which points at the tree it was

@@ -37,23 +37,26 @@ PINS = {
         "REF": ("INOUT", "ANALOG"),
     },
 }
-CELLS = ["ols_power", "ols_ctrl"]
+CELLS = ["ols_power", "ols_ctrl", "ols_limiter"]
 
 
 def build(arguments) -> int:
-    from .layout import geometry, ols_ctrl, ols_power
+    from .layout import geometry, ols_ctrl, ols_limiter, ols_power
 
     limiter = params.load(arguments.params)
     out = pathlib.Path(arguments.out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
 
-    # layouts, one file each
+    # layouts: each half alone, then both in the top cell
     halves = {"ols_power": lambda layout: ols_power.draw(layout, limiter.power),
               "ols_ctrl": lambda layout: ols_ctrl.draw(layout, limiter.ctrl)}
     for cell, drawer in halves.items():
         layout = geometry.new_layout()
         drawer(layout)
         layout.write(str(out / "gds" / f"{cell}.gds"))
+    layout = geometry.new_layout()
+    ols_limiter.draw(layout, limiter)
+    layout.write(str(out / "gds" / "ols_limiter.gds"))
 
     # netlist, from the parameters alone
     netlist.write(limiter, out / "spice", arguments.params)

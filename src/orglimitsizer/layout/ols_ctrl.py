@@ -171,13 +171,18 @@ def draw(layout: db.Layout, ctrl_params) -> Drawn:
 
     # MIM plates side by side; their band sets the width the rows may fill
     caps = []
+    drawn_caps: dict[str, Drawn] = {}
     x = 0.0
     for device in devices:
         if device.kind != ctrl.MIM:
             continue
         cap = _mim(device)
-        existing = layout.cell(mimcap.cell_name(cap))
-        drawn_cap = mimcap.draw(layout, cap) if existing is None else _reuse(existing)
+        name = mimcap.cell_name(cap)
+        if name not in drawn_caps:
+            if layout.cell(name) is not None:
+                raise ValueError(f"{name} is already drawn in this layout")
+            drawn_caps[name] = mimcap.draw(layout, cap)
+        drawn_cap = drawn_caps[name]
         box = drawn_cap.bbox()
         caps.append((device, drawn_cap, snap(x - box.left)))
         x += box.width() + CAP_GAP
@@ -354,13 +359,10 @@ def draw(layout: db.Layout, ctrl_params) -> Drawn:
     # ports at the right edge
     for port in ctrl.PORTS:
         y_track = track_y[(port, exits[port])]
-        label(cell, "met3", port, db.DBox(right + TRACK_END - PIN, y_track - TRACK / 2,
-                                          right + TRACK_END, y_track + TRACK / 2))
+        pin = db.DBox(right + TRACK_END - PIN, y_track - TRACK / 2, right + TRACK_END, y_track + TRACK / 2)
+        label(cell, "met3", port, pin)
+        drawn.add(port, "met3", pin)
     return drawn
-
-
-def _reuse(existing: db.Cell) -> Drawn:
-    raise ValueError(f"{existing.name} is drawn twice; give the MIM plates of ols_ctrl different sizes")
 
 
 def _draw_row(layout: db.Layout, cell: db.Cell, row: Row, index: int) -> list[Point]:
