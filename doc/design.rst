@@ -6,8 +6,7 @@ ols_limiter design notes
 switch current to 50 mA. It has two halves so the loop can be broken on one
 wire for the Tian probe: ``ols_power`` holds the switch and everything that
 carries or senses the load current, and ``ols_ctrl`` holds
-the error amplifier, the Split & Filter mirror, the bias and the enable. This
-release contains ``ols_power``. The method follows Current Limiter Stability
+the error amplifier, the Split & Filter mirror, the bias and the enable. The method follows Current Limiter Stability
 Optimization for High-Side Power Switches in Automotive Applications
 (Chapter 2 for the loop model, Section 3.2 for the Split & Filter mirror).
 
@@ -437,6 +436,82 @@ where the first layout ran all sources through met3 straps and the bank's
 bars. What is left of the offset is VIN metal between the rails and the
 Kelvin point and the drain metal; we have not separated the two. The
 ``limit`` bench of step 2 will measure it at every corner.
+
+ols_ctrl layout
+---------------
+
+``ols_ctrl`` is drawn from the same device list that the netlist writer
+prints (``orglimitsizer.ctrl.devices``), so a change of size, finger count or
+device in the circuit reaches the layout without an edit to the generator. At
+commit b874a14 the list holds 106 devices on 67 nets.
+
+Floor plan
+~~~~~~~~~~
+
+From the bottom, the cell holds the nfet rows, the pfet rows in one n-well,
+and a band with the MIM plates side by side and the two res_high_po chains
+(RF and RFR, 12 strips of 0.35 x 60 um each) underneath them. The band sets
+the cell's width, and the rows are filled to it.
+
+A row is a p-tap (nfets) or n-tap (pfets) strip along its bottom, then the
+devices with their diffusions aligned at the top and every gate bar on one
+line above them. Devices are placed in list order, each into the first row
+with room. A fet continues the diffusion of the device before it where the
+stripe nets allow it, so the series stacks (MWP1 to MWP12, MBU1 to MBU8) and
+fets that share a source rail share their stripes. Gates of 0.15 um get a
+0.9 um stripe step, so the gate's via fits between the stripes' vias.
+
+Every stripe, gate contact and tap rises on a met2 stub into the channel over
+its own row and drops onto its net's met3 track there. Tracks are packed left
+edge first, so nets whose spans do not overlap share a track line. A net used
+in more than one channel gets a single met4 trunk that joins its tracks. The
+MIM plates come down into the top channel on met4, and the chains' ends on
+met2. Each net is therefore one trunk, straight tracks and stubs, a tree on
+metal. The taps close loops on VIN and VSS only through the wells.
+
+All seven ports leave the cell on their tracks at the right edge, where
+``ols_power`` sits in ``ols_limiter``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Pin
+   * - VIN, VSS, EN, IBIAS, GATE, SNS, REF
+     - met3, at the right edge
+
+ols_limiter
+~~~~~~~~~~~
+
+``ols_ctrl`` is placed 11 um to the left of ``ols_power``, at the height that
+puts its GATE track level with ``ols_power``'s GATE pin, so GATE runs
+straight across on met3. VSS (met2), REF and SNS (met4) and VIN (met5, into
+the VIN bus) each turn in a column of their own in the gap, on the layer of
+the pin they reach.
+
+Measured
+~~~~~~~~
+
+Areas are the lvs figures of ``signoff run signoff/limiter.toml --only
+drc,lvs`` at commit b874a14, where all three cells pass drc, lvs, pex and lef.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - ols_ctrl
+     - 18370
+   * - ols_power
+     - 29697
+   * - ols_limiter
+     - 75227
+
+``ols_ctrl`` is over the 12,000 um2 it was planned at. The MIM band (four
+32 x 32 um plates and one of 12 x 12 um) is 146 um wide and about 34 um tall,
+and the channels take about 40% of the rows' height, because each row has a
+channel of its own. Rows facing each other across one channel would halve
+the channels.
 
 Rules for the parts not built yet
 ---------------------------------
