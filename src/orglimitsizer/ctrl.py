@@ -121,7 +121,7 @@ def devices(ctrl: Ctrl) -> list[Device]:
         _fet("MIREF", NFET, "ir", "IBIAS", "VSS", bias, ctrl.iref_fingers),
         _fet("MPR", PFET, "nr", "pb", "VIN", fold, 1),
         _fet("MNR", NFET, "nr", "nr", "VSS", ctrl.ncascode_bias),
-        _fet("MVN", NFET, "nr", "en", "vc", ctrl.ramp_switch),
+        _fet("MVN", NFET, "nr", "enable", "vc", ctrl.ramp_switch),
         _fet("MVP", PFET, "nr", "enb", "vc", ctrl.ramp_switch),
         _cap("CR", "vc", ctrl.ramp_cap),
         _fet("MRW", NFET, "vc", "enb", "rs", ctrl.logic_n),
@@ -153,7 +153,7 @@ def devices(ctrl: Ctrl) -> list[Device]:
 
     # enable logic, static CMOS from VIN
     out += _inverter("IEN", "EN", "enb", ctrl)
-    out += _inverter("IENB", "enb", "en", ctrl)
+    out += _inverter("IENB", "enb", "enable", ctrl)
     out += _nor("GRDY", ["bpn", "dn"], "rdy", ctrl)
     out += _inverter("IRDY", "rdy", "rdyb", ctrl)
     out += _nand("GX", "enb", "rd", "x", ctrl)
@@ -161,7 +161,7 @@ def devices(ctrl: Ctrl) -> list[Device]:
     out += _inverter("ICON", "connb", "conn", ctrl)
     out += _nor("GREL", ["rdyb", "x"], "rel", ctrl)
     out += _inverter("IREL", "rel", "relb", ctrl)
-    out += _nor("GHLD", ["bpn", "en", "hd"], "hold", ctrl)
+    out += _nor("GHLD", ["bpn", "enable", "hd"], "hold", ctrl)
     out += _inverter("IHLD", "hold", "holdb", ctrl)
     return out
 
