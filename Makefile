@@ -85,9 +85,10 @@ ampgain: build/spice/ols_ctrl.spice
 		set -- $$(echo $$corner | tr : ' '); name=$$1; process=$$2; temp=$$3; vdd=$$4; \
 		sed -e "s|@MODELS@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@PROCESS@|$$process|" \
 			-e "s|@SPICE@|$(CURDIR)/build/spice|" -e "s|@TEMP@|$$temp|" -e "s|@VDD@|$$vdd|g" \
+			-e "s|@STRIP@|$$(sed -n 's/^rf = .*length = "\([0-9.]*\) um".*/\1/p' $(PARAMS))|" \
 			benches/aid/ampgain.sp > build/ampgain/$$name.sp; \
 		printf 'set num_threads=1\n' > build/ampgain/.spiceinit; \
 		(cd build/ampgain && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "ampgain: ngspice failed at $$name" >&2; exit 1; }; \
 		grep -q '^supply_ua = ' build/ampgain/$$name.log || { echo "ampgain: no figures at $$name" >&2; exit 1; }; \
-		echo "$$name $$(grep -E '^[a-z_]+ = ' build/ampgain/$$name.log | tr '\n' ' ')"; \
+		echo "$$name $$(grep -E '^[a-z0-9_]+ = ' build/ampgain/$$name.log | tr '\n' ' ')"; \
 	done

@@ -14,6 +14,9 @@ Xctrl vin 0 en ibias gate sns ref ols_ctrl
 Vref vin ref 35m
 Vsns vin sns 35m
 
+Xstrip strip 0 0 sky130_fd_pr__res_high_po_0p35 l=@STRIP@
+Vstrip 0 strip 1
+
 .control
 dc vsns 0.030 0.040 0.00002
 let drive = v(vin) - v(ref)
@@ -40,5 +43,13 @@ echo "tail_ua = $&tail_ua"
 echo "fold_ua = $&fold_ua"
 echo "mirror_ua = $&mirror_ua"
 echo "supply_ua = $&iq_ua"
+
+* Split & Filter devices, and one strip of RF on its own
+let gm1_us = 1e6 * @m.xctrl.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gm2_us = 1e6 * @m.xctrl.xm2.msky130_fd_pr__nfet_01v8[gm]
+let strip_kohm = -1 / i(vstrip) / 1000
+echo "gm1_us = $&gm1_us"
+echo "gm2_us = $&gm2_us"
+echo "strip_kohm = $&strip_kohm"
 .endc
 .end
