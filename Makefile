@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy clean
 
 all: views signoff
 
@@ -50,6 +50,10 @@ rcgroups: $(EXTRACTED) $(PY)
 simcost: $(EXTRACTED) $(PY)
 	$(PY) -m orglimitsizer.simcost --netlist $(EXTRACTED) --stop 6u --out build/simcost/6u
 	$(PY) -m orglimitsizer.simcost --netlist $(EXTRACTED) --stop 40u --out build/simcost/40u
+
+# design aid, not a test: limit of the extracted ols_power under an ideal amplifier, every corner
+sensecopy: $(EXTRACTED) $(PY)
+	$(PY) -m orglimitsizer.sensecopy --netlist $(EXTRACTED) --out build/sensecopy
 
 pending:
 	@echo "signoff/pending (unmet rows and unbuilt parts):"
