@@ -38,6 +38,18 @@ SPINE = 8.0
 GATE_SPINE = 1.0
 WIRE = 1.0
 
+# MS source trim. Each MP segment drops about 2.3 mV more between the Kelvin
+# point and its fingers than MS does at a quarter of the current, mostly in
+# the VIN rails and via stacks to the segments' heads, and the SNS tap sits a
+# little past RS's own top. A met2 meander between the tap and the SNS stripe
+# puts the same kind of drop into MS's path (about 17 ohm, 4 mV at 0.25 mA).
+# The run count was set from the ideal-loop limit of the extraction.
+RISER = 1.0               # met2 from RS's top head up to the tap landing
+TRIM_WIDTH = 0.14
+TRIM_SPACE = 0.14
+TRIM_RUNS = 8             # even, so the last run ends beside the riser
+TRIM_CLEAR = 0.17         # meander to the next span's tap stack
+
 
 @dataclasses.dataclass(frozen=True)
 class Frame:
@@ -240,20 +252,41 @@ def draw(layout: db.Layout, power: Power, name: str = "ols_power_switch") -> Dra
     kelvin_lane = rect(cell, "met4", lane[0], kelvin.bottom, lane[1], plate_top)
     drawn.add("KELVIN", "met4", db.DBox(kelvin_lane.left, plate_top - 1.0, kelvin_lane.right, plate_top))
 
-    # MS source: RS's top head to the SNS stripe, then a met3 line out to the left
+    # MS source: RS's top head up a riser to the SNS tap, then through the trim to the SNS stripe
     low, high = frame.band(row, LINK_BAND)
     head = pad(span, frame.upper(row), "top")
     stripes = rows[row].stripes[span * SPAN_FINGERS:(span + 1) * SPAN_FINGERS + 1]
     sense_x = [box.center().x for net, box in stripes if net == "SNS"][0]
-    link = rect(cell, "met2", sense_x - 0.9, head.bottom, sense_x + 0.9, high)
-    cuts(cell, "via1", db.DBox(link.left + 0.055, head.bottom + 0.085, link.right - 0.055, head.top - 0.085))
-    cuts(cell, "via1", db.DBox(sense_x - 0.075, low + 0.085, sense_x + 0.075, high - 0.085))
-    # the line runs on met4 over the drain band, where the VOUT band shields it from the sources
-    landing = db.DBox(sense_x - 0.8, snap((low + high) / 2 - 0.5), sense_x + 0.2, snap((low + high) / 2 + 0.5))
+    landing = db.DBox(head.left + 0.1, snap((low + high) / 2 - 0.5), head.left + 0.1 + RISER, snap((low + high) / 2 + 0.5))
+    riser = rect(cell, "met2", landing.left, head.bottom, landing.right, landing.top)
+    cuts(cell, "via1", db.DBox(riser.left + 0.055, head.bottom + 0.085, riser.right - 0.055, head.top - 0.085))
     via_stack.draw(cell, landing, "met2", "met4")
+    draw_trim(cell, riser, head.bottom, frame.span_left(span) + frame.span_width - TAP_STACK / 2 - TRIM_CLEAR,
+              sense_x, low, high)
+
+    # the line runs on met4 over the drain band, where the VOUT band shields it from the sources
     drain_low, drain_high = frame.band(row, DRAIN_BAND)
     line_low = snap((drain_low + drain_high) / 2 - WIRE / 2)
     rect(cell, "met4", landing.left, landing.bottom, landing.right, line_low + WIRE)
     sense_line = rect(cell, "met4", -SIDE, line_low, landing.right, line_low + WIRE)
     drawn.add("SNS", "met4", db.DBox(sense_line.left, sense_line.bottom, sense_line.left + WIRE, sense_line.top))
     return drawn
+
+
+def draw_trim(cell: db.Cell, riser: db.DBox, bottom: float, right: float, sense_x: float,
+              low: float, high: float):
+    """Meander from the riser's side to a stub over the SNS stripe's via1 column in the link band."""
+    pitch = TRIM_WIDTH + TRIM_SPACE
+    left = riser.right + TRIM_SPACE
+    for run in range(TRIM_RUNS):
+        y = snap(bottom + run * pitch)
+        start = riser.right if run == 0 else left
+        rect(cell, "met2", start, y, right, y + TRIM_WIDTH)
+        if run + 1 < TRIM_RUNS:
+            x = right - TRIM_WIDTH if run % 2 == 0 else left
+            rect(cell, "met2", x, y, x + TRIM_WIDTH, y + pitch + TRIM_WIDTH)
+    top = snap(bottom + (TRIM_RUNS - 1) * pitch)
+    if top + TRIM_WIDTH + TRIM_SPACE > low:
+        raise ValueError(f"{TRIM_RUNS} trim runs reach into the link band")
+    rect(cell, "met2", left, top, sense_x + VIA1_REACH, high)
+    cuts(cell, "via1", db.DBox(sense_x - 0.075, low + 0.085, sense_x + 0.075, high - 0.085))
