@@ -160,6 +160,7 @@ def test_deck_fills_every_field(tmp_path):
     assert f'.include "{netlist.resolve()}"' in text
     assert ".temp -40\n" in text and "Vin vin 0 1.62\n" in text
     assert f"v(gate)={sensecopy.GATE_START['ss_cold']:g}" in text
+    assert f"write {sensecopy.RAW} all" in text
     assert not re.search(r"@[A-Z]+@", text)
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text().splitlines()
 

@@ -47,6 +47,10 @@ echo "gate_v = $&gate_v"
 echo "sense_mv = $&sense_mv"
 echo "ref_mv = $&ref_mv"
 
+* every node voltage, for orglimitsizer.sensepath
+set filetype=ascii
+write @RAW@ all
+
 rusage all
 .endc
 

@@ -15,6 +15,7 @@ import sys
 import time
 import tomllib
 
+from . import sensepath
 from .simcost import MeasureError, read_item
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -22,6 +23,7 @@ TEMPLATE = ROOT / "benches" / "aid" / "sensecopy.sp"
 LIMITS = ROOT / "signoff" / "limiter.limits.toml"
 DECK = "sensecopy.sp"
 LOG = "sensecopy.log"
+RAW = "sensecopy.raw"
 
 # IREF x RREF/RP x (1 + 1/N) with 249 units, 100 in parallel and N = 200
 NOMINAL_MA = 50.05
@@ -167,6 +169,7 @@ def write_deck(netlist: pathlib.Path, corner: Corner, out: pathlib.Path,
         "@GATE@": f"{gate:g}",
         "@SENSE@": f"{corner.vdd - SENSE_START:g}",
         "@VOUT@": f"{corner.rload * NOMINAL_MA * 1e-3:g}",
+        "@RAW@": RAW,
     }
     text = template.read_text()
     for field, value in fields.items():
@@ -284,14 +287,25 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", action="append", help="one corner only (repeatable)")
     parser.add_argument("--jobs", type=int, default=WORKERS, help=f"runs at once, at most {WORKERS}")
     parser.add_argument("--band", type=float, default=BAND_PCT, help="percent around the nominal limit")
+    parser.add_argument("--breakdown", action="store_true",
+                        help="also print the drops along MS's and the segments' paths at each corner")
     arguments = parser.parse_args(argv)
     try:
         results = run(arguments.netlist, arguments.out, arguments.limits, arguments.corner, arguments.jobs)
+        paths = {}
+        if arguments.breakdown:
+            for result in results:
+                raw = pathlib.Path(arguments.out) / result.corner / RAW
+                paths[result.corner] = sensepath.breakdown(arguments.netlist, raw)
     except (MeasureError, OSError) as error:
         print(f"sensecopy: FAIL: {error}")
         return FAILED
     for line in table(results, arguments.band):
         print(line)
+    for corner, found in paths.items():
+        print(f"{corner}:")
+        for line in found.lines():
+            print(f"  {line}")
     return PASSED
 
 
