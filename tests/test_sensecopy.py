@@ -61,7 +61,12 @@ def test_not_a_number_fails(label):
 
 
 def test_no_convergence_fails():
-    assert fails(cases.log(add=cases.NO_CONVERGENCE)).startswith("ngspice reported: Warning: singular matrix")
+    assert fails(cases.log(add=cases.NO_CONVERGENCE)) == "ngspice reported: op simulation(s) aborted"
+
+
+def test_singular_matrix_on_the_way_passes():
+    text = cases.log(add="Warning: singular matrix:  check node xdut.gate\nNote: Dynamic gmin stepping completed\n")
+    assert sensecopy.parse_log(text, "tt", cases.GAIN).load_ma == cases.FIGURES["load_ma"]
 
 
 def test_error_line_fails():

@@ -68,7 +68,8 @@ LOAD_TIME = "Netlist loading time"
 ANALYSIS_TIME = "Total analysis time (seconds)"
 ITERATIONS = "Total iterations"
 
-FAULTS = re.compile(r"\berror\b|no convergence|singular matrix|simulation\(s\) aborted", re.I)
+# A singular matrix on the way through gmin stepping is not a fault, only an op that gave up
+FAULTS = re.compile(r"\berror\b|no convergence|simulation\(s\) aborted", re.I)
 
 PASSED, FAILED = 0, 1
 

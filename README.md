@@ -25,13 +25,16 @@ runs the unit tests, then `signoff run`, then the hand checks that hold the
 figures of that run against our own calculations (`make handcheck`). Our own
 layout check on MP's guard rings runs alone with `make rings`.
 
-Two design aids measure what the extraction with wire resistance costs. Both
-extract `ols_power` with `signoff extract` first (`make extract`), and neither
-is a test:
+Three design aids work on the extraction with wire resistance. Each extracts
+`ols_power` with `signoff extract` first (`make extract`), and none is a test:
 
     make rcgroups   # Magic's resistors by layout region, the simulated netlist by net
     make simcost    # ngspice CPU time, time points, iterations and factorisation time
                     # of the ideal-amplifier reference transient, 6 us and 40 us
+    make sensecopy  # the limit under an ideal amplifier at every corner of the limits file
+
+`python -m orglimitsizer.sensecopy --corner tt --breakdown` also prints the
+drops along MS's path and the MP segments' paths at that operating point.
 
 ## Tools
 
@@ -66,7 +69,7 @@ root, and never edited:
 
 | Path | Holds |
 |---|---|
-| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups` and `simcost` |
+| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost` and `sensecopy` |
 | `design/` | parameter sets |
 | `benches/` | ngspice decks, one per bench; `aid/` holds the decks of the design aids |
 | `signoff/` | `limiter.toml`, the locked limits copy, `pending` |
