@@ -167,6 +167,8 @@ A met4 lane runs from the Kelvin point up the sense span and on to RREF's top
 (under the VIN bus on met2), so SNS and REF both hang from RS's own top head
 and a drop in VIN does not reach their difference. SNS leaves on met4 over the
 middle row's VOUT band, which shields it from the sources, to the left edge.
+Its tap is a riser from RS's top head, and MS's current runs on from there
+through a met2 meander to the SNS stripe (see the trim below).
 
 Measured
 ~~~~~~~~
@@ -194,9 +196,9 @@ sign-off run of ``make test`` on this release. The first layout gave 2.115
      - ff_hot
    * - ron (ohm), at most 3
      - 2.233
-     - 2.176
+     - 2.177
      - 2.308
-     - 2.516
+     - 2.517
      - 2.615
      - 1.965
      - 2.091
@@ -429,14 +431,175 @@ N would change, which is a change of the plan.
 Known weakness of the sense copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the ideal amplifier of ``make simcost`` the extracted block settles at
-48.82 mA at tt, against 48.08 mA for the first layout and 50.19 mA for the
-schematic. The limit moved because the metal in MP's source path changed:
-each segment's source is now a few micrometres of met2 from its own units,
-where the first layout ran all sources through met3 straps and the bank's
-bars. What is left of the offset is VIN metal between the rails and the
-Kelvin point and the drain metal; we have not separated the two. The
-``limit`` bench of step 2 will measure it at every corner.
+MS's source path carries a met2 meander that copies the metal drop of the MP
+segments. RS's top head rises on a 1 um met2 riser to the SNS tap (the landing
+of the met4 SNS line), and from the riser's side the meander runs 8 times
+across the sense span, 0.14 um wide at a 0.28 um pitch, and ends in a stub over
+the via1 column of the SNS stripe. In the extraction it adds 17.2 ohm between
+the tap and MS's fingers (41.2 ohm against 24.0 ohm without it), which is
+4.2 mV at the 0.246 mA of MS. The tap is ahead of the meander, so the trim
+does not change MS's current, only the source voltage that the segments
+copy. The 0.25 mA in 0.14 um of met2 is 1.8 mA/um, under the kit's average
+limit of 2.8 mA/um at 90 C. The geometry is in ``layout/switch.py``, and the
+netlist has no device for it.
+
+Without the trim the ideal-loop limit sat 2.1 to 2.8% low. We found the
+missing drop in the operating point at tt with
+``python -m orglimitsizer.sensecopy --corner tt --breakdown``
+(``orglimitsizer.sensepath``). It reads every node voltage of the run, takes
+the current of each unit from the wire currents at its terminals, and reads
+the Kelvin point at the top end of RREF, where only IREF flows.
+
+.. list-table:: Sense paths at tt, before and after the trim
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - MS current, 249.0 uA from the unit counts
+     - 246.44 uA
+     - 245.98 uA
+   * - Kelvin point to the SNS tap, 170.31 ohm for two RREF units
+     - 172.08 ohm
+     - 172.40 ohm
+   * - SNS tap to MS's fingers
+     - 24.02 ohm
+     - 41.24 ohm
+   * - segment current over MS's, 4 from the fingers
+     - 3.941 (3.938 to 3.949)
+     - 4.046 (4.043 to 4.054)
+   * - segments' sources above MS's
+     - -1.51 mV
+     - +1.48 mV
+   * - Kelvin point to the segments' units
+     - 8.04 mV (7.68 to 8.34)
+     - 8.24 mV (7.88 to 8.55)
+
+Two parts make up the shortfall before the trim:
+
+- MS carried 1.0% less than the unit counts give, because the SNS tap sits
+  1.8 ohm further from the Kelvin point than two RREF units (85.15 ohm each,
+  61.1 ohm of body and 24.0 ohm of heads and contacts). Most of the
+  difference is the Kelvin head, which reads 14.2 ohm from the lane's landing
+  against 11.7 ohm for a head of RS's middle joint.
+- The sources of the MP segments sat 1.51 mV below MS's, so each segment
+  carried 1.5% less than 4 times MS. Referred to the segment's current, its
+  path from the Kelvin point has 20.8 ohm beside the body (8.3 ohm to the
+  units' VIN ends and 12.5 ohm from their top ends to the fingers), and MS's
+  path has 18.5 ohm. The heads cancel in that comparison (MS has four at its
+  current and a segment two per unit at twice it), so the 2.3 ohm (2.2 mV at
+  0.97 mA) is metal. Most of it lies between the Kelvin point and the
+  segments' heads, because the Kelvin lane lands on RS's head beyond the
+  sense span's own via stack, while each segment's current passes its rail,
+  via stacks and met3 joint. Of the 7.7 to 8.3 mV from the Kelvin point to a
+  segment's units, the head itself accounts for 5.7 to 6.9 mV.
+
+Drain metal matters little. In a copy of the extracted netlist with every
+VOUT wire resistor divided by 10^4 the tt limit moves by 0.08 mA, and with
+every wire resistor divided the same way it reads 50.05 mA, so the devices
+alone copy exactly.
+
+A trim after the tap must make up both parts, and the run count was set from
+the ideal-loop limit. MS's source now sits 1.48 mV below the segments', so
+MP carries 202.3 times MS, which cancels the 1.0% shortfall in MS's own
+current. The trim is larger than those 3 mV (4.2 mV), because the segments'
+own drops grow with the current it adds.
+
+``make sensecopy`` gives the figures below (``orglimitsizer.sensecopy`` with
+``benches/aid/sensecopy.sp``). It closes the loop around the extracted
+``ols_power`` with an ideal amplifier of gain 10^4, sinks IREF = 2 uA from
+REF, loads VOUT with ``rhard`` and ``cdom`` from the limits file, and finds the
+operating point at each of its seven corners. The corrected limit removes the
+amplifier's own offset, (GATE - VIN/2)/10^4, by scaling the load current from
+VIN - SNS back to VIN - REF. Before is the run at d35c74d (the layout of
+bbc4996), and after is the run at 0e8aed6, which a run at 960ad82 repeated to
+the last digit.
+
+.. list-table:: Ideal-loop limit into 0.1 ohm, corrected for the amplifier's offset
+   :header-rows: 1
+
+   * - Corner
+     - Before (mA)
+     - Error
+     - After (mA)
+     - Error
+   * - tt
+     - 48.809
+     - -2.48%
+     - 50.013
+     - -0.07%
+   * - tt_cold
+     - 48.709
+     - -2.68%
+     - 50.040
+     - -0.02%
+   * - tt_hot
+     - 48.934
+     - -2.23%
+     - 49.990
+     - -0.12%
+   * - ss_cold
+     - 48.807
+     - -2.48%
+     - 50.115
+     - +0.13%
+   * - ss_hot
+     - 49.004
+     - -2.09%
+     - 50.068
+     - +0.04%
+   * - ff_cold
+     - 48.636
+     - -2.82%
+     - 49.930
+     - -0.24%
+   * - ff_hot
+     - 48.887
+     - -2.32%
+     - 49.880
+     - -0.34%
+
+The spread over the corners fell from 0.37 to 0.24 mA. Each corner is one
+ngspice process on one thread, at most four at once, and takes 5 to 7 s, of
+which about 2 s is loading the netlist and 2 s the operating point. The deck
+does not clip the amplifier, because a clipped source stalls Newton at
+ss_cold and ngspice then falls back to gmin stepping for about a minute. It
+also sets reltol to 1e-6, since the default lets the operating point stop up
+to 1.8 mV short on nodes at VIN, and that moved the ff_cold limit by 0.1%.
+
+Note that wire resistors carry no temperature coefficient in signoff's
+extraction, so the corners above test the unit bodies and the devices, not
+the trim's own drift. In silicon the meander and the drops it copies are all
+back-end metal, so they should move together to first order, while a poly
+trim would follow the units instead. The ``limit`` bench of step 2 will
+measure the limit with the real amplifier. With the trim in place the
+on-resistance reads 2.233 ohm at tt and 2.615 ohm at ss_hot (``signoff sim``
+of ``ron`` at 0e8aed6), as before, and the area is unchanged.
+
+The trim does not make the block dearer to simulate. Its extraction has
+60,710 fill-ins against 60,162, and ``make simcost`` on the two netlists, run
+one after the other on this machine, gave the figures below. The second run
+of each pair was the faster one, which is this machine's drift and not the
+layout.
+
+.. list-table:: Reference transient of ``make simcost``, tt, 20 ns steps
+   :header-rows: 1
+
+   * - Run
+     - Without the trim (bbc4996)
+     - With the trim (0e8aed6)
+   * - 6 us, transient analysis, without the trim first
+     - 38.3 s
+     - 33.1 s
+   * - 6 us, transient analysis, with the trim first
+     - 36.0 s
+     - 40.0 s
+   * - 40 us, CPU in all, without the trim first
+     - 255.3 s
+     - 243.2 s
+   * - settled load current at 40 us
+     - 48.82 mA
+     - 50.00 mA
 
 Rules for the parts not built yet
 ---------------------------------
