@@ -101,10 +101,16 @@ class Frame:
         return snap(self.diff(self.rows - 1) + self.width + tech.GATE_EXTENSION)
 
 
-def stripe_net(index: int, sense: bool) -> str:
+def sense_stripes(fingers: int) -> list[int]:
+    """SNS stripes of the sense span, each with an MS finger on either side, about the span's centre."""
+    count = fingers // 2
+    return [SPAN_FINGERS // 2 + 4 * k - 2 * (count - 1) for k in range(count)]
+
+
+def stripe_net(index: int, sense: bool, fingers: int = 2) -> str:
     """Net of stripe `index` (0 to 7) of a span; the span's stripe 8 is the next span's 0."""
     if sense:
-        return "SNS" if index == SPAN_FINGERS // 2 else "D"
+        return "SNS" if index in sense_stripes(fingers) else "D"
     return "D" if index % 2 == 0 else "S"
 
 
@@ -134,7 +140,7 @@ def draw(layout: db.Layout, power: Power, name: str = "ols_power_switch") -> Dra
     for row in range(frame.rows):
         nets = []
         for span in range(frame.spans):
-            nets += [stripe_net(k, (row, span) == sense) for k in range(SPAN_FINGERS)]
+            nets += [stripe_net(k, (row, span) == sense, power.ms_fingers) for k in range(SPAN_FINGERS)]
         nets.append("D")
         y0 = frame.diff(row)
         found = pfet.draw_row(cell, 0.0, y0, frame.width, length, nets,
@@ -256,7 +262,7 @@ def draw(layout: db.Layout, power: Power, name: str = "ols_power_switch") -> Dra
     low, high = frame.band(row, LINK_BAND)
     head = pad(span, frame.upper(row), "top")
     stripes = rows[row].stripes[span * SPAN_FINGERS:(span + 1) * SPAN_FINGERS + 1]
-    sense_x = [box.center().x for net, box in stripes if net == "SNS"][0]
+    sense_x = [box.center().x for net, box in stripes if net == "SNS"]
     landing = db.DBox(head.left + 0.1, snap((low + high) / 2 - 0.5), head.left + 0.1 + RISER, snap((low + high) / 2 + 0.5))
     riser = rect(cell, "met2", landing.left, head.bottom, landing.right, landing.top)
     cuts(cell, "via1", db.DBox(riser.left + 0.055, head.bottom + 0.085, riser.right - 0.055, head.top - 0.085))
@@ -273,9 +279,9 @@ def draw(layout: db.Layout, power: Power, name: str = "ols_power_switch") -> Dra
     return drawn
 
 
-def draw_trim(cell: db.Cell, riser: db.DBox, bottom: float, right: float, sense_x: float,
+def draw_trim(cell: db.Cell, riser: db.DBox, bottom: float, right: float, sense_x: list[float],
               low: float, high: float):
-    """Meander from the riser's side to a stub over the SNS stripe's via1 column in the link band."""
+    """Meander from the riser's side to a stub over the SNS stripes' via1 columns in the link band."""
     pitch = TRIM_WIDTH + TRIM_SPACE
     left = riser.right + TRIM_SPACE
     for run in range(TRIM_RUNS):
@@ -288,5 +294,6 @@ def draw_trim(cell: db.Cell, riser: db.DBox, bottom: float, right: float, sense_
     top = snap(bottom + (TRIM_RUNS - 1) * pitch)
     if top + TRIM_WIDTH + TRIM_SPACE > low:
         raise ValueError(f"{TRIM_RUNS} trim runs reach into the link band")
-    rect(cell, "met2", left, top, sense_x + VIA1_REACH, high)
-    cuts(cell, "via1", db.DBox(sense_x - 0.075, low + 0.085, sense_x + 0.075, high - 0.085))
+    rect(cell, "met2", left, top, max(sense_x) + VIA1_REACH, high)
+    for x in sense_x:
+        cuts(cell, "via1", db.DBox(x - 0.075, low + 0.085, x + 0.075, high - 0.085))
