@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff clean
 
 all: views signoff
 
@@ -95,4 +95,22 @@ ampgain: build/spice/ols_ctrl.spice
 		(cd build/ampgain && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "ampgain: ngspice failed at $$name" >&2; exit 1; }; \
 		grep -q '^supply_ua = ' build/ampgain/$$name.log || { echo "ampgain: no figures at $$name" >&2; exit 1; }; \
 		echo "$$name $$(grep -E '^[a-z0-9_]+ = ' build/ampgain/$$name.log | tr '\n' ' ')"; \
+	done
+
+# design aid, not a test: the ramped turn-off from the held short through 20 uH, schematic netlists, every corner
+turnoff: build/spice/ols_ctrl.spice
+	@mkdir -p build/turnoff
+	@printf 'set num_threads=1\n' > build/turnoff/.spiceinit
+	@for corner in $(AMPGAIN_CORNERS); do \
+		set -- $$(echo $$corner | tr : ' '); name=$$1; process=$$2; temp=$$3; vdd=$$4; \
+		sed -e "s|@MODELS@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@PROCESS@|$$process|" \
+			-e "s|@SPICE@|$(CURDIR)/build/spice|" -e "s|@TEMP@|$$temp|" -e "s|@VDD@|$$vdd|g" \
+			benches/aid/turnoff.sp > build/turnoff/$$name.sp; \
+	done
+	@cd build/turnoff && for corner in $(AMPGAIN_CORNERS); do name=$${corner%%:*}; \
+		( ngspice -b $$name.sp > $$name.log 2>&1 || echo "turnoff: ngspice failed at $$name" >&2 ) & \
+	done; wait
+	@for corner in $(AMPGAIN_CORNERS); do name=$${corner%%:*}; \
+		grep -q '^vmin = ' build/turnoff/$$name.log || { echo "turnoff: no figures at $$name" >&2; exit 1; }; \
+		echo "$$name $$(grep -E '^[a-z0-9_]+ = ' build/turnoff/$$name.log | tr '\n' ' ')"; \
 	done

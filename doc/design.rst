@@ -676,53 +676,245 @@ and the channels take about 40% of the rows' height, because each row has a
 channel of its own. Rows facing each other across one channel would halve
 the channels.
 
-Rules for the parts not built yet
----------------------------------
+ols_ctrl
+--------
 
-The second review of the plan (``doc/design_review.rst``, cases A to C) added
-the rules below to the control half and the test mux. They were reviewed
-twice, and the rules as written here take in the faults the second pass
-found. They must be reviewed once more, as written here, before ``ols_ctrl``
-is designed (row ``review:amendments`` in ``signoff/pending``).
+``ols_ctrl`` holds the error amplifier with its Split & Filter mirror, the
+bias lines from IBIAS, the IREF sink with its turn-off ramp, and the enable.
+Its schematic is one device list (``orglimitsizer.ctrl``), sized from the
+``[ctrl]`` table of ``design/limiter.params.toml``, which we set by hand and
+by the design-aid runs below; the sizer does not write it yet.
 
-Power-up and bias
-~~~~~~~~~~~~~~~~~
+.. list-table::
+   :header-rows: 1
 
-While IBIAS is absent, GATE is pulled towards VIN only by a bias-free weak
-pull-up that sources between about 30 nA and 0.1 uA at every corner. That is
-enough against the leakage on GATE with M3 below about 140 um at L 0.15 um,
-and it turns a held short off slowly when IBIAS is lost. During a VIN ramp
-without bias GATE follows VIN mostly through MP's gate to n-well capacitance,
-so MP's n-well must stay tied to VIN. The weak pull-up is switched off whenever
-the bias is present, because its current through the amplifier's gm would
-move the limit by 3 to 12%.
+   * - Port
+     - Direction
+     - Description
+   * - VIN, VSS
+     - supply
+     - always-on rail and ground
+   * - EN
+     - input
+     - 1.8 V logic, high turns the switch on
+   * - IBIAS
+     - input
+     - 2 uA into the pin; must stay present for 40 us after EN falls
+   * - GATE
+     - output
+     - MP's gate
+   * - SNS, REF
+     - input
+     - sense and reference nodes of ``ols_power``
 
-When the bias arrives, at power-up or after a dropout, the amplifier's output
-and the strong PMOS hold stay off until a comparator shows GATE within a small
-margin of VIN, so a switch that is still carrying current is never cut hard.
-The strong hold then engages and stays on for at least 5 RF CF counted from
-the moment M2's gate has come within a stated margin of its operating level
-(sensed on a replica of M2's gate node), and only then may EN release GATE.
-IBIAS must stay present for at least 25 us after EN falls; the ports table
-and the datasheet will say so.
+Error amplifier
+~~~~~~~~~~~~~~~
 
-The ``powerup`` bench covers VIN, IBIAS and EN arriving in each order into the
-hard short through 0 and 20 uH (held to the overshoot row), departing in each
-order, and IBIAS dropouts of 5, 15 and 40 us into the held short and into
-90 ohm through 20 uH (held to the turn-off undershoot row).
+IBIAS flows into a cascoded nfet diode (MB0 under MB0C), and every current of
+the amplifier is a copy of it. IREF is a copy of the same diode through the
+same cascode (MIREF under MIREFC), so both drains sit at the same voltage and
+IREF follows IBIAS within 0.1% at every corner. Without the cascode, the
+1.1 V difference between the two drains made IREF 5% high at tt and 7% at
+ff_cold.
 
-Turn-off
-~~~~~~~~
+The amplifier is a folded cascode with an nfet input pair (MINR on REF, MINS
+on SNS, W/L 4/1, two fingers each) on a 1.25 uA tail. Pfet sources of about
+3.9 uA fold the pair's drains at about 0.18 V under VIN, pfet cascodes carry
+the currents down, and nfet cascodes (MCN1, MCN3) sit on the bottom mirror so
+that M1 and M3 see the same drain voltage. The REF side feeds the mirror's
+diode and the SNS side drives GATE, through a transmission gate (MSWN, MSWP)
+that the enable opens and closes.
 
-EN low ramps IREF to zero over about 10 us. Once the sensed current is below
-about 4 mA (VIN - SNS under 3 mV), GATE is released towards VIN by a current of
-at most 1 uA at every corner, about 0.3 V/us into MP's gate, instead of being
-switched. The strong hold engages only after that. The ``short`` bench also runs
-with a 3-sigma amplifier offset of the sign that leaves current flowing, and a
-turn-off bench runs a 90 ohm load through 20 uH.
+The mirror is the Split & Filter split: M1 one unit, M2 six units whose gate
+follows M1's through RF (22 strips of res_high_po, 0.35 x 60 um) with CF (one
+32 x 32 um MIM plate) to VSS, and M3 seven units. The unit is 4/1 um, so M1
+works in weak inversion and gm1 RF stays above 10.
 
-Test mux
-~~~~~~~~
+``make ampgain`` runs ``benches/aid/ampgain.sp`` on the schematic of
+``ols_ctrl`` at every corner, with REF 35 mV under VIN and GATE unloaded. The
+gain is taken over GATE's swing at the limit (0.5 V to 0.35 V under VIN), and
+the offset is the input difference that puts GATE at 1.0 V. The figures below
+are from that run at the commit that added ``make turnoff`` (RF from one
+strip of the kit's model times 22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Offset (mV)
+     - gm1 (uS)
+     - gm1 RF
+     - Supply (uA)
+   * - tt
+     - 57.3
+     - 0.51
+     - 10.7
+     - 14.2
+     - 19.9
+   * - tt_cold
+     - 57.0
+     - 0.48
+     - 12.3
+     - 16.0
+     - 19.9
+   * - tt_hot
+     - 54.5
+     - 0.77
+     - 8.5
+     - 12.1
+     - 20.0
+   * - ss_cold
+     - 56.4
+     - 0.51
+     - 12.1
+     - 15.2
+     - 19.1
+   * - ss_hot
+     - 53.1
+     - 0.82
+     - 8.4
+     - 11.6
+     - 19.7
+   * - ff_cold
+     - 57.4
+     - 0.47
+     - 12.5
+     - 16.8
+     - 20.3
+   * - ff_hot
+     - 55.4
+     - 0.75
+     - 8.6
+     - 12.6
+     - 20.2
+
+gm2 is 51 to 75 uS, far above 2/RF (1.4 uS). The tail is 1.25 uA, the fold
+sources 3.9 to 4.0 uA each and the mirror 3.2 to 3.4 uA. These runs use the
+kit's process sections alone, so the resistor corners of ss and ff (high and
+low) are not applied to RF; at ff_hot with RF 15% low, gm1 RF is 10.7.
+
+At the sense voltage of 29 to 35 mV each millivolt of offset is about 3% of
+the limit. The systematic offset at GATE 1.0 V is 0.5 to 0.8 mV (1.5 to
+2.8%), and over GATE's swing of about 0.9 V the finite gain of 53 dB at
+worst adds up to 1 mV either side of the mid swing (3%). Together that is up
+to about 6%, a little over the 5% the plan gives the amplifier, and the
+``limit`` bench measures what is left on the extracted block.
+
+Enable, start-up and turn-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The enable follows finding 8 of the third review and the detectors of the
+review of the control half (``doc/design_review.rst``). Four signals decide
+who drives GATE. ``rdy`` means the bias is present and the Split & Filter
+mirror has settled. ``conn`` closes the transmission gate from the
+amplifier, ``rel`` turns on the release current, and ``hold`` the strong
+pull-up. All logic is static CMOS from VIN with gates of L 0.5 um, so it
+draws no standing current and leaks little at 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Drives GATE
+   * - no bias
+     - weak pull-up only
+   * - bias present, mirror settling
+     - weak pull-up, and the hold if EN is low and MP has stopped conducting
+   * - ``rdy`` and EN high
+     - amplifier
+   * - ``rdy``, EN low, IREF still ramping down
+     - amplifier
+   * - ``rdy``, EN low, ramp ended
+     - release current (about 250 nA) and weak pull-up, then the hold once
+       MP has stopped conducting
+
+The weak pull-up is a stack of 12 pfets of 0.42 x 16 um with their gates on
+``conn``, so it is off only while the amplifier drives GATE and needs no
+bias. In single-device runs a stack of eight pfets of 0.42 x 8 um gave 94
+to 290 nA at 0.9 V over the corners, so by length the 12 of 16 um give about
+30 to 100 nA.
+
+The bias-present signal is a copy of the IBIAS diode against a bias-free
+pull-up stack, with a small MIM plate on the node so a short dip of the bias
+line is not read as a loss. The mirror-settled signal comes from a replica:
+a copy of the mirror's current into a diode of the same density (MR1) feeds
+RFR (equal to RF) and CFR (twice CF), and a detector device trips once that
+node is within about n Vt ln 2 of the diode's level, at about 5 RF CF after
+the bias arrives. CFR is discharged while the bias is absent, so every
+arrival waits the full time.
+
+EN high closes the transmission gate once ``rdy`` is set. With no load the
+input pair sees the whole reference voltage, and its sink current over MP's
+gate capacitance is the soft start, about 0.11 to 0.25 V/us on the schematic.
+EN low squeezes IREF to zero through its cascode: the cascode's gate leaves
+its bias line (MPR, MNR, a line of its own so the main bias never moves) and
+is discharged by a small sink into the 2 pF ramp capacitor CR. A cascoded
+replica of IREF (MDD, MDDC) against 5% of its current marks the end of the
+ramp. The amplifier then lets go of GATE, the release current raises it, and
+a 10 um finger of MP (MRM), whose drain a common-gate nfet holds near VSS,
+tells when MP has stopped conducting (under about 0.2 mA), so the hold can
+engage without cutting current.
+
+On the schematic netlists, with the hard short through 20 uH and no
+amplifier offset, ``make turnoff`` (the design-aid deck
+``benches/aid/turnoff.sp``) gave at the commit that added it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled limit (mA)
+     - Lowest VOUT (V)
+     - Release after EN falls (us)
+     - Hold after EN falls (us)
+   * - tt
+     - 50.78
+     - -0.14
+     - 19.4
+     - 22.6
+   * - tt_cold
+     - 50.52
+     - -0.20
+     - 14.6
+     - 16.8
+   * - tt_hot
+     - 51.40
+     - -0.08
+     - 27.4
+     - 32.9
+   * - ss_cold
+     - 48.89
+     - -0.20
+     - 12.6
+     - 14.6
+   * - ss_hot
+     - 50.88
+     - -0.07
+     - 32.7
+     - 37.6
+   * - ff_cold
+     - 51.27
+     - -0.18
+     - 13.1
+     - 15.5
+   * - ff_hot
+     - 52.05
+     - -0.09
+     - 23.3
+     - never
+
+The peak current at enable equalled the settled limit at every corner. The
+release comes up to 33 us after EN falls, so IBIAS must be kept for 40 us,
+not the 25 us of the plan (row ``review:ibias_after_en``). At ff_hot MP still
+leaks about 0.7 mA with GATE at VIN, so the hold never engages there and GATE
+is held at VIN by the release and the weak pull-up (row
+``review:hold_ff_hot``). EN falling inside an IBIAS dropout is not handled
+yet (row ``review:release_latch``). The ``short``, ``powerup`` and
+``turnoff_load`` benches of the next issue hold these on the extracted block.
+
+Rules for the test mux
+----------------------
 
 The mux's REF channel is fed from a replica IREF/RREF leg (its own mirror
 output and its own RREF string) that the amplifier does not use, so selecting

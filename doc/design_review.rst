@@ -34,8 +34,12 @@ Findings of the first review
        VIN, GATE is held for at least 5 RF CF after power-up, and the
        ``short`` bench and the sizer's overshoot estimate start from the
        EN-low state.
-     - ``short`` bench, row ``overshoot``, every corner and inductance.
-       Not built yet: step 2 of the order of work (the control half).
+     - ``short`` bench, row ``overshoot``, every corner and inductance, in
+       the next issue of step 2. ``ols_ctrl`` keeps its bias and mirror
+       running with EN low and connects the amplifier only once a replica of
+       M2's gate has settled (``doc/design.rst``, Enable, start-up and
+       turn-off). On the schematic, switching into 0.1 ohm through 20 uH
+       peaked at the settled limit at all seven corners.
    * - 2. The limit does not act while the switch is in triode: with RS alone
        in MS's source a 25 ohm overload stayed fully on at 70 to 79 mA, and
        the loop had two operating points at ss_hot into 20 ohm.
@@ -43,9 +47,9 @@ Findings of the first review
      - RP = RS/N in MP's source from the same resistor unit, so MS is an exact
        copy of MP in every region. ``ols_power`` draws RP, RS and RREF from one
        res_generic_po unit (100 in parallel, 2 in series, 249 in series).
-     - Row ``limit`` at ``rsc`` 0.1 and 25 ohm, ``limit`` and ``loop`` started
-       from the fully-on state. Not built yet: step 2 (``limit``) and step 3
-       (``loop``).
+     - Row ``limit`` at ``rsc`` 0.1 and 25 ohm, from the ``limit`` bench on
+       the extracted ``ols_limiter``, solved from the fully-on state (GATE
+       near VSS). ``loop`` is step 3.
    * - 3. Turning off during an inductive short drives VOUT to about
        -I sqrt(L/cdom), -22 V at 20 uH.
      - Overstresses the 1.8 V switch after almost every short.
@@ -53,7 +57,10 @@ Findings of the first review
        then release GATE, plus the clamp diode DCL from VSS to VOUT, which
        ``ols_power`` contains. The second review sharpened the release (case
        B below).
-     - ``short`` bench, row ``turnoff_undershoot``. Not built yet: step 2.
+     - ``short`` bench, row ``turnoff_undershoot``, in the next issue of
+       step 2. ``ols_ctrl`` ramps IREF to zero through its cascode gate; on
+       the schematic the ramped turn-off from the held short through 20 uH
+       reached -0.20 V at worst.
    * - 4. The doublet acts on only half of the amplifier's signal, so a
        product-form model overstated the phase margin at 20 uH by 5 to 10 deg.
      - Risks the phase margin row, the sizer comparison and the
@@ -74,8 +81,9 @@ Findings of the first review
      - Can fail the ripple row once the mux is wired.
      - CREF of about 5 pF from REF to VIN, which ``ols_power`` contains, and the
        ``ripple`` bench carries 0.5 pF from SNS and from REF to VSS.
-     - ``ripple`` bench, row ``ripple_shift``, every corner. Not built yet:
-       step 5.
+     - ``ripple`` bench, row ``ripple_shift``, every corner (step 5). CREF
+       is in ``ols_power``, and the amplifier's REF and SNS inputs are the
+       gates of one input pair in ``ols_ctrl``.
    * - 7. CI time had no margin: about 485 ngspice runs, 45 to 70 minutes on
        two cores.
      - Blocks landing on a two-core machine.
@@ -260,3 +268,130 @@ the kit's rules of the row stack-up (poly.9, poly.4, difftap.3, nwell.2a and
 LU.3), the ripple path and self-heating (about 0.3% of the limit). Not
 checked: electromigration, the limit at other corners, the real amplifier,
 the clamp's substrate injection, mismatch and area.
+
+Third round of the plan
+-----------------------
+
+A third reviewer read the rules above as the design notes gave them and ran
+stand-ins of MP without an amplifier. The plan took in the fix before
+``ols_ctrl`` was drawn, and the enable of ``ols_ctrl`` follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8. After the bias returns, nothing drives GATE. With the weak pull-up
+       off whenever the bias was present and both the amplifier and the hold
+       waiting for GATE near VIN, a 5 us IBIAS dropout left GATE about 1.2 V
+       under VIN with no driver, and a 25 ohm overload then drew 66 to
+       74 mA.
+     - Fails the limit row after any short bias dropout.
+     - The weak pull-up is on whenever neither the amplifier nor the hold
+       drives GATE. With EN high the amplifier is connected once the M2
+       replica shows the mirror settled, whatever GATE is doing. The hold
+       applies only with EN low.
+     - The ``powerup`` bench (next issue of step 2), whose every case ends
+       with a check that the switch regulates or is off, with a 25 ohm
+       overload after a 5 us dropout. In ``ols_ctrl`` the state logic is
+       static CMOS on the signals ``rdy``, ``conn``, ``rel`` and ``hold``
+       (``orglimitsizer.ctrl``).
+
+Review of the control half's detectors
+--------------------------------------
+
+Two detectors of the plan sit at the supply rail: the hold engaged once GATE
+is within about 50 mV of VIN, and the release started once VIN - SNS is under
+3 mV. We proposed to replace both by detectors in the current domain (a
+replica of MP against a sink, and the end of the IREF ramp read on a replica
+of IREF) and to fix the ramp's shape and the mirror-settled detector. The
+amendment went to a reviewer who had no part in it and was given only the
+requirements, the plan and the amendment. The reviewer worked with kit
+devices and stand-ins (a behavioural amplifier, ideal sinks and switches) in
+ngspice. The amplifier core was designed while the review ran; the detectors
+and the ramp were drawn after it, with the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1. A 2 um replica of MP with its drain on the comparator node cut MP
+       at up to 7.5 mA (ff_cold), because DIBL at L 0.15 um differs between
+       its drain voltage and MP's. VOUT reached -2.80 V.
+     - Fails the undershoot row at the cold corners.
+     - The replica is one 10 um finger (MRM) whose drain a common-gate nfet
+       (MHC) holds near VSS, and the comparison is made on that nfet's
+       drain. On the schematic the hold engaged at 0.07 to 0.13 mA at six
+       corners (``make turnoff``).
+     - ``short`` bench and the turn-off cases of the ``powerup`` bench (next
+       issue).
+   * - 2. At ff_hot MP carries about 0.7 mA with its gate at VIN, so a
+       faithful replica never reads under 0.2 mA and the hold never engages.
+     - Medium. GATE stays driven by the release and the weak pull-up.
+     - Open. A timer started with the release is the proposed fix.
+     - ``review:hold_ff_hot`` in ``signoff/pending``.
+   * - 3. Releasing at IREF 5% with 1 uA left 8 to 14 mA flowing and gave
+       -0.33 to -0.39 V with a 3 mV offset.
+     - Fails the undershoot row at every corner with a 3-sigma offset.
+     - The release current is about 250 nA (MREL). On the schematic,
+       without an offset, the turn-off reached -0.07 to -0.20 V.
+     - ``short`` bench with a 3-sigma offset (next issue).
+   * - 4. A 90 ohm load through 20 uH is not caught by the loop before the
+       release, and with 250 nA the hold comes 23 to 32 us after EN falls.
+     - Medium. Breaks the 25 us for which IBIAS is promised.
+     - Open: IBIAS must be promised for 40 us after EN falls.
+     - ``review:ibias_after_en`` in ``signoff/pending``, and the
+       ``turnoff_load`` bench.
+   * - 5. EN falling inside an IBIAS dropout can start the release from the
+       full limit, because the end of the ramp is read on IREF alone (-0.68
+       to -1.02 V in the stand-in).
+     - Medium.
+     - Open. A latch that the amplifier stayed connected through the ramp is
+       the proposed fix.
+     - ``review:release_latch`` in ``signoff/pending``, and a ``powerup``
+       case with EN falling inside a dropout.
+   * - 6. A square-law ramp of IREF's gate spreads 1.9 times over the
+       corners.
+     - Medium: the slope budget and the IBIAS time cannot both hold.
+     - The ramp now squeezes IREF through its cascode gate on a bias line of
+       its own (finding 8 below). It still spreads: on the schematic the
+       release came 13 to 33 us after EN falls (``make turnoff``).
+     - ``review:ibias_after_en``.
+   * - 7. The mirror-settled detector tripped at 4.5 RF CF at 125 C.
+     - Low.
+     - The replica's time constant is 2 RF CF (RFR equal to RF, CFR two
+       plates of CF's size).
+     - ``powerup`` bench at 125 C (next issue).
+   * - 8. Reconnecting the discharged ramp capacitor to the bias line pulls
+       the line down and resets the settle detector, so a re-enable waits the
+       whole settle time. We saw the same on the schematic: the bias line
+       fell from 0.67 V to 0.37 V and M1's gate collapsed, which pulled GATE
+       down at about 1 V/us.
+     - Low for the rows, high for the soft start.
+     - IREF's gate stays on the bias line, and the ramp acts on IREF's
+       cascode gate, which a transmission gate joins to a bias line of its
+       own (MPR, MNR). The bias line no longer moves at enable.
+     - ``startup`` bench, which prints the soft-start slope, and its hand
+       check in ``tests/test_limit_hand.py``.
+   * - 9. The soft start is the tail current times tanh of the reference
+       voltage over 2 n Vt, about 0.12 V/us, not the tail over the gate
+       capacitance.
+     - Low.
+     - The hand check uses the amplifier's sink current from a simulation
+       with GATE held.
+     - ``tests/test_limit_hand.py``.
+
+The reviewer found sound: the collapse of the bias under a held short (only
+the weak pull-up then acts), the state table (no state leaves GATE
+undriven), the 0.2 mA threshold once the replica reads MP correctly, the
+replica of IREF as the end-of-ramp detector, the bias-present detector, and
+releasing at IREF 5% with the lower release current. Not checked: the loop
+with the real amplifier, mismatch, the clamp diode, inductances other than
+20 uH, VIN ramps and ripple.
