@@ -36,6 +36,12 @@ Three design aids work on the extraction with wire resistance. Each extracts
 `python -m orglimitsizer.sensecopy --corner tt --breakdown` also prints the
 drops along MS's path and the MP segments' paths at that operating point.
 
+Two more work on the schematic netlists of `build/spice`, one ngspice run per
+corner, and are not tests either:
+
+    make ampgain    # open-loop gain, offset and bias currents of ols_ctrl, and gm1 RF
+    make turnoff    # enable into the hard short through 20 uH, then the ramped turn-off
+
 ## Tools
 
 | Tool | Used for |
@@ -69,7 +75,7 @@ root, and never edited:
 
 | Path | Holds |
 |---|---|
-| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost` and `sensecopy` |
+| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost` and `sensecopy`, the device list of `ols_ctrl` (`ctrl.py`) |
 | `design/` | parameter sets |
 | `benches/` | ngspice decks, one per bench; `aid/` holds the decks of the design aids |
 | `signoff/` | `limiter.toml`, the locked limits copy, `pending` |
