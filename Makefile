@@ -97,20 +97,21 @@ ampgain: build/spice/ols_ctrl.spice
 		echo "$$name $$(grep -E '^[a-z0-9_]+ = ' build/ampgain/$$name.log | tr '\n' ' ')"; \
 	done
 
-# design aid, not a test: the ramped turn-off from the held short through 20 uH, schematic netlists, every corner
+# design aids, not tests: the ramped turn-off from the held short through 20 uH, and EN falling
+# inside an IBIAS dropout, on the schematic netlists at every corner
 turnoff: build/spice/ols_ctrl.spice
 	@mkdir -p build/turnoff
 	@printf 'set num_threads=1\n' > build/turnoff/.spiceinit
-	@for corner in $(AMPGAIN_CORNERS); do \
+	@for deck in turnoff dropout; do for corner in $(AMPGAIN_CORNERS); do \
 		set -- $$(echo $$corner | tr : ' '); name=$$1; process=$$2; temp=$$3; vdd=$$4; \
 		sed -e "s|@MODELS@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@PROCESS@|$$process|" \
 			-e "s|@SPICE@|$(CURDIR)/build/spice|" -e "s|@TEMP@|$$temp|" -e "s|@VDD@|$$vdd|g" \
-			benches/aid/turnoff.sp > build/turnoff/$$name.sp; \
-	done
-	@cd build/turnoff && for corner in $(AMPGAIN_CORNERS); do name=$${corner%%:*}; \
-		( ngspice -b $$name.sp > $$name.log 2>&1 || echo "turnoff: ngspice failed at $$name" >&2 ) & \
-	done; wait
-	@for corner in $(AMPGAIN_CORNERS); do name=$${corner%%:*}; \
-		grep -q '^vmin = ' build/turnoff/$$name.log || { echo "turnoff: no figures at $$name" >&2; exit 1; }; \
+			benches/aid/$$deck.sp > build/turnoff/$${deck}_$$name.sp; \
+	done; done
+	@cd build/turnoff && for deck in turnoff dropout; do for corner in $(AMPGAIN_CORNERS); do name=$${deck}_$${corner%%:*}; \
+		( ngspice -b $$name.sp > $$name.log 2>&1 || echo "turnoff: ngspice failed on $$name" >&2 ) & \
+	done; wait; done
+	@for deck in turnoff dropout; do for corner in $(AMPGAIN_CORNERS); do name=$${deck}_$${corner%%:*}; \
+		grep -q '^vmin = ' build/turnoff/$$name.log || { echo "turnoff: no figures in $$name" >&2; exit 1; }; \
 		echo "$$name $$(grep -E '^[a-z0-9_]+ = ' build/turnoff/$$name.log | tr '\n' ' ')"; \
-	done
+	done; done

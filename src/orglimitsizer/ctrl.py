@@ -149,6 +149,11 @@ def devices(ctrl: Ctrl) -> list[Device]:
         _fet("MHS", NFET, "hc", "IBIAS", "VSS", bias, ctrl.mp_replica_sink),
         _fet("MHC", NFET, "hd", "IBIAS", "hc", ctrl.mp_replica_cascode),
         _fet("MHT", PFET, "hd", "pb", "VIN", ctrl.mp_replica_threshold),
+
+        # hold timer, started with the release, for a corner where MP leaks past the replica's threshold
+        _fet("MTS", PFET, "ht", "pb", "VIN", ctrl.hold_timer_source),
+        _fet("MTR", NFET, "ht", "relb", "VSS", ctrl.logic_n),
+        _cap("CT", "ht", ctrl.hold_timer_cap),
     ]
 
     # enable logic, static CMOS from VIN
@@ -159,9 +164,22 @@ def devices(ctrl: Ctrl) -> list[Device]:
     out += _nand("GX", "enb", "rd", "x", ctrl)
     out += _nand("GCON", "rdy", "x", "connb", ctrl)
     out += _inverter("ICON", "connb", "conn", ctrl)
-    out += _nor("GREL", ["rdyb", "x"], "rel", ctrl)
+
+    # armed: the amplifier drove GATE with EN high since the bias last settled. A
+    # capacitor holds it rather than a latch, because a transient with the long
+    # steps of our benches can flip a latch to its other state at a logic edge.
+    out += _nand("GARM", "conn", "enable", "armsetb", ctrl)
+    out += [_fet("MAS", PFET, "arm", "armsetb", "VIN", ctrl.memory_switch),
+            _fet("MAR", NFET, "arm", "rdyb", "VSS", ctrl.memory_switch),
+            _cap("CA", "arm", ctrl.memory_cap)]
+    out += _inverter("IARM", "arm", "armb", ctrl)
+    out += _nor("GREL", ["rdyb", "x", "armb"], "rel", ctrl)
     out += _inverter("IREL", "rel", "relb", ctrl)
-    out += _nor("GHLD", ["bpn", "enable", "hd"], "hold", ctrl)
+
+    # MP off by its replica, or the timer run out
+    out += _inverter("IHD", "hd", "hdb", ctrl)
+    out += _nor("GOFF", ["hdb", "ht"], "on", ctrl)
+    out += _nor("GHLD", ["bpn", "enable", "on"], "hold", ctrl)
     out += _inverter("IHLD", "hold", "holdb", ctrl)
     return out
 

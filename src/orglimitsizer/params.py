@@ -171,6 +171,10 @@ class Ctrl(Checked):
     mp_replica_sink: object = count(doc="bias units of the sink under the MP replica")
     mp_replica_cascode: Fet = table(doc="common-gate nfet that holds the MP replica's drain near VSS")
     mp_replica_threshold: Fet = table(doc="pfet on the PMOS bias line that sets the replica current seen as conducting")
+    hold_timer_source: Fet = table(doc="pfet on the PMOS bias line that charges the hold timer")
+    hold_timer_cap: MimCap = table(doc="hold timer capacitor; with its source it sets the wait from release to hold")
+    memory_switch: Fet = table(doc="both fets that set and clear the armed memory; long, so they leak little")
+    memory_cap: MimCap = table(doc="armed memory capacitor")
     logic_n: Fet = table()
     logic_p: Fet = table()
 
