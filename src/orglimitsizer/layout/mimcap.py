@@ -21,25 +21,37 @@ LANDING = 1.0
 LANDING_CLEARANCE = tech.SPACE["met4"]
 
 
-def cell_name(cap: MimCap) -> str:
+def _columns(cap: MimCap, columns: int | None) -> int:
+    if columns is None:
+        return math.ceil(math.sqrt(cap.count))
+    if columns < 1:
+        raise ValueError(f"{cap.where}: plates in {columns} columns")
+    return min(columns, cap.count)
+
+
+def cell_name(cap: MimCap, columns: int | None = None) -> str:
     width = f"{cap.magnitude('width', 'um'):g}".replace(".", "p")
     length = f"{cap.magnitude('length', 'um'):g}".replace(".", "p")
-    return f"ols_mim_{width}x{length}_{cap.count}"
+    name = f"ols_mim_{width}x{length}_{cap.count}"
+    if columns is not None and _columns(cap, columns) != _columns(cap, None):
+        name += f"_c{_columns(cap, columns)}"
+    return name
 
 
-def draw(layout: db.Layout, cap: MimCap) -> Drawn:
+def draw(layout: db.Layout, cap: MimCap, columns: int | None = None) -> Drawn:
     """Width runs along x and length along y, as Magic reports w and l.
 
-    The plates fill a near-square grid, starting at the top left.
+    The plates fill a grid from the top left, near-square unless `columns`
+    is given.
     """
     width = snap(cap.magnitude("width", "um"))
     length = snap(cap.magnitude("length", "um"))
     if min(width, length) < tech.WIDTH["capm"]:
         raise ValueError(f"{cap.where}: plate {width} x {length} um is under the capm width")
-    cell = layout.create_cell(cell_name(cap))
+    cell = layout.create_cell(cell_name(cap, columns))
     drawn = Drawn(cell)
 
-    columns = math.ceil(math.sqrt(cap.count))
+    columns = _columns(cap, columns)
     rows = math.ceil(cap.count / columns)
     pitch_x = width + PLATE_SPACE
     pitch_y = length + PLATE_SPACE
