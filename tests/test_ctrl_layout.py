@@ -1,10 +1,11 @@
 import pathlib
 import sys
 
+import klayout.db as db
 import pytest
 
-from orglimitsizer import ctrl, netlist, params
-from orglimitsizer.layout import geometry, ols_ctrl, ols_limiter
+from orglimitsizer import ctrl, netlist, params, tech
+from orglimitsizer.layout import geometry, mimcap, ols_ctrl, ols_limiter
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases"))
 import ctrl_cases  # noqa: E402
@@ -32,7 +33,7 @@ def test_narrow_rows_split_the_stack():
 
 def test_nfets_and_pfets_keep_to_their_rows():
     rows = ols_ctrl.pack(ctrl_cases.INVERTER, 50.0)
-    assert [row.kind for row in rows] == [ctrl.NFET, ctrl.PFET]
+    assert [row.kind for row in rows] == [ctrl.PFET, ctrl.NFET]
 
 
 def test_body_off_its_rail_fails():
@@ -58,6 +59,53 @@ def test_port_on_no_device_fails(monkeypatch, limiter):
         ols_ctrl.draw(geometry.new_layout(), limiter.ctrl)
 
 
+# Channels
+
+def _points(case):
+    return [ols_ctrl.Point(net, x, 0.0, 0, side) for net, x, side in case]
+
+
+def test_one_net_facing_itself_takes_two_tracks_and_a_trunk():
+    points = _points(ctrl_cases.FACING_SAME_NET)
+    plan = ols_ctrl._route(points, 1, {}, 20.0, [])
+    assert set(plan.levels) == {("A", 0, 0), ("A", 0, 1)}
+    assert plan.levels[("A", 0, 0)] < plan.levels[("A", 0, 1)]
+    assert "A" in plan.trunks
+
+
+def test_a_loop_of_constraints_is_broken_by_a_second_track():
+    plan = ols_ctrl._route(_points(ctrl_cases.FACING_LOOP), 1, {}, 20.0, [])
+    assert len(plan.levels) == 3
+    split = [key for key in plan.levels if key[2] == 1]
+    assert len(split) == 1 and split[0][0] in plan.trunks
+
+
+@pytest.mark.parametrize("case, ordered", [(ctrl_cases.STUB_CLEAR_APART, False), (ctrl_cases.STUB_CLEAR_UNDER, True)])
+def test_stubs_closer_than_a_clearance_order_their_tracks(case, ordered):
+    plan = ols_ctrl._route(_points(case), 1, {}, 20.0, [])
+    assert (plan.levels[("A", 0, 0)] < plan.levels[("B", 0, 0)]) == ordered
+
+
+def test_lone_track_meets_the_met3_area():
+    plan = ols_ctrl._route(_points([("A", 1.0, "met2")]), 1, {"A": 0}, 1.0, [])
+    low, high = plan.spans[("A", 0, 0)]
+    assert (high - low) * ols_ctrl.TRACK >= 0.24
+
+
+def test_one_strip_chain_ends_apart(monkeypatch, limiter):
+    monkeypatch.setattr(ctrl, "devices", lambda _: [*ctrl_cases.INVERTER_PORTS, ctrl_cases.ONE_STRIP])
+    layout = geometry.new_layout()
+    drawn = ols_ctrl.draw(layout, limiter.ctrl, exit_heights={})
+    stubs = db.Region(drawn.cell.begin_shapes_rec(layout.layer(*tech.LAYERS["met2"]))).merged()
+    assert stubs.space_check(int(round(tech.SPACE["met2"] / layout.dbu))).is_empty()
+
+
+def test_plates_in_no_columns_fail():
+    cap = params.MimCap(width="10 um", length="10 um", count=2)
+    with pytest.raises(ValueError, match="0 columns"):
+        mimcap.draw(geometry.new_layout(), cap, 0)
+
+
 # The cell as built
 
 def test_every_port_leaves_the_right_edge(limiter):
@@ -73,6 +121,37 @@ def test_limiter_labels_its_ports(limiter):
     layout = geometry.new_layout()
     drawn = ols_limiter.draw(layout, limiter)
     assert sorted(ols_limiter.pins(drawn.cell)) == sorted(netlist.PORTS["ols_limiter"])
+
+
+def test_ctrl_stands_within_the_height_of_power(limiter):
+    layout = geometry.new_layout()
+    drawn = ols_limiter.draw(layout, limiter)
+    box = drawn.bbox()
+    assert box.height() == pytest.approx(layout.cell("ols_power").dbbox().height())
+    assert box.width() * box.height() < 48000
+
+
+def test_gate_leaves_near_its_pin(limiter):
+    layout = geometry.new_layout()
+    ols_limiter.draw(layout, limiter)
+    top = layout.cell("ols_limiter")
+    gate = ols_limiter.pins(layout.cell("ols_power"))["GATE"][1]
+    for instance in top.each_inst():
+        if instance.cell.name == "ols_ctrl":
+            exit_y = instance.dcplx_trans * ols_limiter.pins(instance.cell)["GATE"][1].center()
+    assert abs(exit_y.y - gate.center().y) < 10
+
+
+@pytest.mark.parametrize("offset, meets", [(1.0 + 0.14, False), (1.0 + 0.13, True)])
+def test_gap_refuses_wires_too_close(offset, meets):
+    layout = geometry.new_layout()
+    first = {"met2": db.Region(db.DBox(0, 0, 1, 10).to_itype(layout.dbu))}
+    second = {"met2": db.Region(db.DBox(offset, 0, offset + 1, 10).to_itype(layout.dbu))}
+    if meets:
+        with pytest.raises(ValueError, match="meet on met2"):
+            ols_limiter._check_apart({"A": first, "B": second}, layout.dbu)
+    else:
+        ols_limiter._check_apart({"A": first, "B": second}, layout.dbu)
 
 
 # SPICE names

@@ -15,3 +15,20 @@ NFET_IN_WELL = Device("MX", NFET, ("Y", "A", "VSS", "VIN"), 0.42, 0.15)
 WIDE_STRIP = Device("RX", RHIGH, ("A", "B"), 0.69, 10, 2)
 UNKNOWN_KIND = Device("DX", "diode", ("A", "VSS"), 1, 1)
 PLATE = Device("CX", MIM, ("A", "VSS"), 10, 10)
+
+# one stub from below and one from above, a via's width apart: (net, x, side)
+FACING_SAME_NET = [("A", 1.0, "met2"), ("A", 1.2, "down"), ("A", 4.0, "met2")]
+# A must be under B at x = 1 and over it at x = 3, so one of them takes a second track
+FACING_LOOP = [("A", 1.0, "met2"), ("B", 1.0, "down"), ("B", 3.0, "met2"), ("A", 3.0, "down")]
+# stubs exactly one clearance apart, and just under it; left edge first would put B lowest
+STUB_CLEAR_APART = [("B", 1.0, "down"), ("A", 1.44, "met2")]
+STUB_CLEAR_UNDER = [("B", 1.0, "down"), ("A", 1.43, "met2")]
+
+# chains of an odd strip count end at the far head, one strip the tightest case
+ONE_STRIP = Device("RX", RHIGH, ("A", "B"), 0.35, 10, 1)
+# every port on a device, so a cell can be drawn around a case
+INVERTER_PORTS = [
+    Device("MN", NFET, ("GATE", "EN", "VSS", "VSS"), 0.42, 0.15),
+    Device("MP", PFET, ("GATE", "EN", "VIN", "VIN"), 0.84, 0.15),
+    Device("MS", NFET, ("IBIAS", "SNS", "REF", "VSS"), 0.42, 0.15),
+]
