@@ -14,7 +14,7 @@ from .geometry import Drawn, label, rect, snap
 NAME = "ols_ctrl"
 
 # Rows
-ROW_WIDTH = 44.0             # the rows are filled to this, or to the MIM column if that is wider
+ROW_WIDTH = 43.0             # the rows are filled to this, or to the MIM column if that is wider
 ITEM_GAP = 0.3               # between the items of a row
 TAP_WIDTH = 0.41
 TAP_GAP = 0.3                # tap strip to the lowest poly
