@@ -606,34 +606,71 @@ ols_ctrl layout
 ``ols_ctrl`` is drawn from the same device list that the netlist writer
 prints (``orglimitsizer.ctrl.devices``), so a change of size, finger count or
 device in the circuit reaches the layout without an edit to the generator. At
-commit b874a14 the list holds 106 devices on 67 nets.
+the time of writing the list holds 106 devices on 67 nets.
+
+The cell is a column 43 um wide that stands beside ``ols_power`` and is no
+taller than it (288 um), because the area of ``ols_limiter`` is the bounding
+box of the two.
 
 Floor plan
 ~~~~~~~~~~
 
-From the bottom, the cell holds the nfet rows, the pfet rows in one n-well,
-and a band with the MIM plates side by side and the two res_high_po chains
-(RF and RFR, 12 strips of 0.35 x 60 um each) underneath them. The band sets
-the cell's width, and the rows are filled to it.
+From the bottom, the cell holds the pfet rows in one n-well, the nfet rows,
+and then the two res_high_po chains (RF and RFR, 22 strips of 0.35 x 60 um
+each) standing upright side by side with the MIM plates stacked over them in
+one column (CF, CR, the two plates of CFR, then CBD). The rows are filled to
+43 um, which leaves a strip beside the plates for their met4 drops.
 
-A row is a p-tap (nfets) or n-tap (pfets) strip along its bottom, then the
-devices with their diffusions aligned at the top and every gate bar on one
-line above them. Devices are placed in list order, each into the first row
-with room. A fet continues the diffusion of the device before it where the
-stripe nets allow it, so the series stacks (MWP1 to MWP12, MBU1 to MBU8) and
-fets that share a source rail share their stripes. Gates of 0.15 um get a
-0.9 um stripe step, so the gate's via fits between the stripes' vias.
+A row is a p-tap (nfets) or n-tap (pfets) strip across the full width, then
+the devices with their diffusions aligned and every gate bar on one line.
+Devices are sorted by finger width, widest first, and each goes into the
+first row with room, so a row is about as tall as its devices. A fet
+continues the diffusion of the device before it where the stripe nets allow
+it, so the series stacks (MWP1 to MWP12, MBU1 to MBU8) and fets that share a
+source rail share their stripes. The nfet rows are stacked in the reverse
+order, so the widest ones (the input pair and the Split & Filter mirror) sit
+at the top, next to RF and CF and level with ``ols_power``'s GATE and SNS
+pins.
 
-Every stripe, gate contact and tap rises on a met2 stub into the channel over
-its own row and drops onto its net's met3 track there. Tracks are packed left
-edge first, so nets whose spans do not overlap share a track line. A net used
-in more than one channel gets a single met4 trunk that joins its tracks. The
-MIM plates come down into the top channel on met4, and the chains' ends on
-met2. Each net is therefore one trunk, straight tracks and stubs, a tree on
-metal. The taps close loops on VIN and VSS only through the wells.
+Rows come in pairs that face each other across one channel: the lower row
+has its gate bars on top, the upper row is mirrored. Where two rows of the
+same kind stand back to back they share one tap strip, and only one of them
+takes a stub from it, to avoid a loop on metal. A pfet row backing onto an
+nfet row is held 0.6 um off it for the n-well.
 
-All seven ports leave the cell on their tracks at the right edge, where
-``ols_power`` sits in ``ols_limiter``.
+Channels
+~~~~~~~~
+
+Every stripe, gate contact and tap takes a met2 stub into the channel its
+row faces and drops onto its net's met3 track there. The chains' ends come
+down into the top channel on met2, and the plates reach it on met4 drops
+beside the column (the lowest plate's drops nearest the plates, so no arm
+crosses another plate's drop). A net used on more than one track gets one
+met4 trunk that joins them. Each net is therefore one trunk, straight tracks
+and stubs, a tree on metal. The taps close loops on VIN and VSS only through
+the wells.
+
+Two stubs from opposite sides less than 0.44 um apart (stub width and met2
+spacing) would touch, so the track of the stub from below must lie under the
+track of the stub from above. Tracks are packed left edge first, level by
+level, and a track waits until every track that must lie under it is placed.
+When these constraints form a loop, or a net faces itself, the net takes a
+second track in that channel for its stubs from above, and its trunk joins
+the two. In the current cell 10 of the 140 tracks are such second tracks.
+A track with a single via is drawn at least 0.7 um long for the met3 area
+rule.
+
+Trunks of nets whose channels do not overlap may share an x position.
+
+Ports
+~~~~~
+
+All seven ports leave the cell on their tracks at the right edge. A port
+used in several channels leaves from the one nearest the height of its pin
+on ``ols_power`` (``EXIT_HEIGHTS`` in ``ols_ctrl.py``, measured from the
+bottom edge that both cells share), so GATE leaves about 1 um above its pin
+and SNS about 16 um above. REF and SNS leave next to each other from the
+input pair.
 
 .. list-table::
    :header-rows: 1
@@ -646,35 +683,79 @@ All seven ports leave the cell on their tracks at the right edge, where
 ols_limiter
 ~~~~~~~~~~~
 
-``ols_ctrl`` is placed 11 um to the left of ``ols_power``, at the height that
-puts its GATE track level with ``ols_power``'s GATE pin, so GATE runs
-straight across on met3. VSS (met2), REF and SNS (met4) and VIN (met5, into
-the VIN bus) each turn in a column of their own in the gap, on the layer of
-the pin they reach.
+``ols_ctrl`` is placed 11 um to the left of ``ols_power`` on the same bottom
+edge. Each net that ``ols_power`` takes turns in a column of its own in the
+gap, on the layer of the pin it reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Column
+     - Layer
+   * - GATE
+     - 1.0 um from ``ols_ctrl``
+     - met2
+   * - VSS
+     - 2.5 um
+     - met2
+   * - SNS
+     - 4.0 um
+     - met4
+   * - REF
+     - 5.5 um
+     - met4
+   * - VIN
+     - 8.0 um
+     - met5, into the VIN bus
+
+GATE is nearest ``ols_ctrl`` so that its exit crosses no other column. SNS and
+REF run side by side, and REF climbs about 154 um to its pin at the top of
+``ols_power``. The generator refuses a placement in which two nets' wires in
+the gap touch or come closer than their metal's spacing.
 
 Measured
 ~~~~~~~~
 
 Areas are the lvs figures of ``signoff run signoff/limiter.toml --only
-drc,lvs`` at commit b874a14, where all three cells pass drc, lvs, pex and lef.
+drc,lvs,pex,lef``, where all three cells pass drc, lvs, pex and lef. The
+extraction is ``signoff extract signoff/limiter.toml ols_limiter``, which
+every bench of the whole block simulates, and its nodes are the distinct
+node names on its resistor, capacitor and device lines.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Area (um2)
-   * - ols_ctrl
-     - 18370
-   * - ols_power
-     - 29697
-   * - ols_limiter
-     - 75227
+   * - Figure
+     - Band of MIM plates (f26d0db)
+     - Column
+   * - ``ols_ctrl`` area
+     - 17,483 um2
+     - 11,954 um2
+   * - ``ols_power`` area
+     - 29,697 um2
+     - 29,697 um2
+   * - ``ols_limiter`` area
+     - 75,227 um2
+     - 45,393 um2
+   * - ``ols_limiter`` extraction, resistors
+     - 14,217
+     - 13,491
+   * - ``ols_limiter`` extraction, capacitors
+     - 5,635
+     - 6,370
+   * - ``ols_limiter`` extraction, nodes
+     - 4,227
+     - 4,104
 
-``ols_ctrl`` is over the 12,000 um2 it was planned at. The MIM band (four
-32 x 32 um plates and one of 12 x 12 um) is 146 um wide and about 34 um tall,
-and the channels take about 40% of the rows' height, because each row has a
-channel of its own. Rows facing each other across one channel would halve
-the channels.
+``ols_limiter`` is now under the 50,000 um2 of its stretch row, and
+``ols_ctrl`` under the 12,000 um2 it was planned at. The column is 275
+um tall, which leaves 13 um for devices that the circuit may still gain
+before ``ols_limiter`` grows taller than ``ols_power``. The extraction has
+about 700 fewer resistors, which we have not yet traced to a part of the
+layout (those on the inner nets of ``ols_ctrl`` stay at about 455), and about
+700 more capacitors, nearly all on the inner nets of ``ols_ctrl`` (2,661 to
+3,404), whose wiring is now denser.
 
 ols_ctrl
 --------
