@@ -141,7 +141,6 @@ def devices(ctrl: Ctrl) -> list[Device]:
 
         # bias present
         _fet("MBD", NFET, "bpn", "IBIAS", "VSS", bias, ctrl.bias_detector_fingers),
-        _cap("CBD", "bpn", ctrl.bias_detector_cap),
         *_stack("MBU", "VIN", "bpn", "VSS", ctrl.pullup, ctrl.bias_pullup_stack),
 
         # MP still conducting: a finger of MP whose drain a common-gate nfet holds near VSS

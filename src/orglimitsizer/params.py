@@ -166,7 +166,6 @@ class Ctrl(Checked):
     detector_source: Fet = table(doc="pfet on the PMOS bias line against the settle detector")
     bias_detector_fingers: object = count(doc="bias units of the bias-present detector")
     bias_pullup_stack: object = count(doc="devices of the pull-up stack in series against the bias-present detector")
-    bias_detector_cap: MimCap = table(doc="delays the bias-absent signal, so a short dip of the bias line is ignored")
     mp_replica: Fet = table(doc="pfet copy of an MP finger that shows whether MP still conducts")
     mp_replica_sink: object = count(doc="bias units of the sink under the MP replica")
     mp_replica_cascode: Fet = table(doc="common-gate nfet that holds the MP replica's drain near VSS")
