@@ -808,7 +808,7 @@ that the enable opens and closes.
 
 The mirror is the Split & Filter split: M1 one unit, M2 six units whose gate
 follows M1's through RF (22 strips of res_high_po, 0.35 x 60 um) with CF (one
-32 x 32 um MIM plate) to VSS, and M3 seven units. The unit is 4/1 um, so M1
+40 x 26 um MIM plate, about 2 pF) to VSS, and M3 seven units. The unit is 4/1 um, so M1
 works in weak inversion and gm1 RF stays above 10.
 
 ``make ampgain`` runs ``benches/aid/ampgain.sp`` on the schematic of
@@ -906,9 +906,11 @@ draws no standing current and leaks little at 125 C.
      - amplifier
    * - ``rdy``, EN low, IREF still ramping down
      - amplifier
-   * - ``rdy``, EN low, ramp ended
+   * - ``rdy``, EN low, ramp ended, armed
      - release current (about 250 nA) and weak pull-up, then the hold once
-       MP has stopped conducting
+       MP has stopped conducting or the hold timer has run out
+   * - ``rdy``, EN low, ramp ended, not armed
+     - weak pull-up, then the hold once MP has stopped conducting
 
 The weak pull-up is a stack of 12 pfets of 0.42 x 16 um with their gates on
 ``conn``, so it is off only while the amplifier drives GATE and needs no
@@ -917,8 +919,7 @@ to 290 nA at 0.9 V over the corners, so by length the 12 of 16 um give about
 30 to 100 nA.
 
 The bias-present signal is a copy of the IBIAS diode against a bias-free
-pull-up stack, with a small MIM plate on the node so a short dip of the bias
-line is not read as a loss. The mirror-settled signal comes from a replica:
+pull-up stack. The mirror-settled signal comes from a replica:
 a copy of the mirror's current into a diode of the same density (MR1) feeds
 RFR (equal to RF) and CFR (twice CF), and a detector device trips once that
 node is within about n Vt ln 2 of the diode's level, at about 5 RF CF after
@@ -930,12 +931,23 @@ input pair sees the whole reference voltage, and its sink current over MP's
 gate capacitance is the soft start, about 0.11 to 0.25 V/us on the schematic.
 EN low squeezes IREF to zero through its cascode: the cascode's gate leaves
 its bias line (MPR, MNR, a line of its own so the main bias never moves) and
-is discharged by a small sink into the 2 pF ramp capacitor CR. A cascoded
+is discharged by a small sink into the ramp capacitor CR (40 x 26 um). A cascoded
 replica of IREF (MDD, MDDC) against 5% of its current marks the end of the
 ramp. The amplifier then lets go of GATE, the release current raises it, and
 a 10 um finger of MP (MRM), whose drain a common-gate nfet holds near VSS,
 tells when MP has stopped conducting (under about 0.2 mA), so the hold can
-engage without cutting current.
+engage without cutting current. A timer started with the release (a small
+current from the PMOS bias line into a 10 x 10 um plate) engages the hold
+after about 5 us where MP leaks past the replica's threshold.
+
+The release is armed only if the amplifier drove GATE with EN high since the
+bias last settled. The memory is a 5 x 5 um plate set through a long pfet
+and cleared through a long nfet whenever ``rdy`` drops, read by an inverter.
+We do not use a latch there, because in a transient with steps of 50 ns
+ngspice flipped a cross-coupled latch to its other state at a logic edge
+(seen in ``make turnoff`` at tt_cold, and not with 5 ns steps). Without the
+memory, EN falling inside an IBIAS dropout would start the release from the
+full limit.
 
 On the schematic netlists, with the hard short through 20 uH and no
 amplifier offset, ``make turnoff`` (the design-aid deck
@@ -952,46 +964,52 @@ amplifier offset, ``make turnoff`` (the design-aid deck
    * - tt
      - 50.78
      - -0.14
-     - 19.4
-     - 22.6
+     - 19.7
+     - 22.8
    * - tt_cold
      - 50.52
      - -0.20
-     - 14.6
-     - 16.8
+     - 14.8
+     - 16.9
    * - tt_hot
      - 51.40
      - -0.08
-     - 27.4
-     - 32.9
+     - 27.8
+     - 33.0
    * - ss_cold
-     - 48.89
+     - 48.88
      - -0.20
-     - 12.6
-     - 14.6
+     - 12.8
+     - 14.8
    * - ss_hot
      - 50.88
      - -0.07
-     - 32.7
-     - 37.6
+     - 33.2
+     - 38.1
    * - ff_cold
      - 51.27
      - -0.18
-     - 13.1
-     - 15.5
+     - 13.3
+     - 15.7
    * - ff_hot
      - 52.05
-     - -0.09
-     - 23.3
-     - never
+     - -0.11
+     - 23.6
+     - 28.5 (timer)
 
 The peak current at enable equalled the settled limit at every corner. The
-release comes up to 33 us after EN falls, so IBIAS must be kept for 40 us,
-not the 25 us of the plan (row ``review:ibias_after_en``). At ff_hot MP still
-leaks about 0.7 mA with GATE at VIN, so the hold never engages there and GATE
-is held at VIN by the release and the weak pull-up (row
-``review:hold_ff_hot``). EN falling inside an IBIAS dropout is not handled
-yet (row ``review:release_latch``). The ``short``, ``powerup`` and
+release comes up to 33 us and the hold up to 38 us after EN falls, so IBIAS
+must be kept for 40 us, not the 25 us of the plan (row
+``review:ibias_after_en``). At ff_hot MP still leaks about 0.7 mA with GATE
+at VIN, so the replica never reads it as off, and the hold comes from the
+timer, about 5 us after the release, when 1.2 mA still flowed.
+
+The same target also runs ``benches/aid/dropout.sp``: the limit holds the
+hard short, IBIAS drops for 5 us, and EN falls 2 us into the dropout. The
+armed memory is cleared, so no corner starts the release. The weak pull-up
+turns MP off, VOUT stays above -0.10 V, and the hold engages 19 to 74 us
+after EN falls, except at ff_hot, where MP's leakage keeps the replica on and
+the weak pull-up alone holds GATE at VIN. The ``short``, ``powerup`` and
 ``turnoff_load`` benches of the next issue hold these on the extracted block.
 
 Rules for the test mux

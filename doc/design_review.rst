@@ -9,11 +9,12 @@ fixed before layout started, and no limit of the specification was eased.
 
 The first table holds the findings of that review (the design review of the
 first plan, findings 1 to 7 and its smaller corrections). The second holds the
-cases of the second review of the plan, which concern parts that are not built
-yet, and the third the faults that two further reviewers found in the rules we
-added for those cases. A covering test that does
-not exist yet names the step of the plan's order of work that builds it; every
-such test also stands as a row in ``signoff/pending``.
+cases of the second review of the plan, the third the faults that two further
+reviewers found in the rules we added for those cases, and the fourth finding
+8 of the third round. Then follow the review of the power half layout and the
+review of the detectors of ``ols_ctrl``. A covering test that does not exist
+yet names the step of the plan's order of work that builds it; every such
+test also stands as a row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -157,9 +158,9 @@ The rules written for cases A to C change the plan, so each version went to a
 reviewer who had no part in it and was given only the requirements, the plan
 and the rules. Both reviewers worked with single kit devices and stand-in
 circuits (an ideal or behavioural amplifier, hold and pull-up), because none of
-the control half exists. The rules in ``doc/design.rst`` take in every fault
-below. They have not been reviewed again in that form, which the row
-``review:amendments`` in ``signoff/pending`` keeps open.
+the control half existed then. The rules in ``doc/design.rst`` take in every fault
+below. The third round reviewed them in that form and found case 8, whose
+fix ``ols_ctrl`` follows.
 
 .. list-table::
    :header-rows: 1
@@ -335,8 +336,11 @@ and the ramp were drawn after it, with the fixes below.
    * - 2. At ff_hot MP carries about 0.7 mA with its gate at VIN, so a
        faithful replica never reads under 0.2 mA and the hold never engages.
      - Medium. GATE stays driven by the release and the weak pull-up.
-     - Open. A timer started with the release is the proposed fix.
-     - ``review:hold_ff_hot`` in ``signoff/pending``.
+     - A timer started with the release engages the hold after about 5 us.
+       On the schematic the hold came at ff_hot 4.8 us after the release,
+       at 1.2 mA, and VOUT stayed above -0.11 V (``make turnoff``).
+     - ``short`` bench and the ``powerup`` departures at ff_hot (next
+       issue).
    * - 3. Releasing at IREF 5% with 1 uA left 8 to 14 mA flowing and gave
        -0.33 to -0.39 V with a 3 mV offset.
      - Fails the undershoot row at every corner with a 3-sigma offset.
@@ -353,10 +357,12 @@ and the ramp were drawn after it, with the fixes below.
        full limit, because the end of the ramp is read on IREF alone (-0.68
        to -1.02 V in the stand-in).
      - Medium.
-     - Open. A latch that the amplifier stayed connected through the ramp is
-       the proposed fix.
-     - ``review:release_latch`` in ``signoff/pending``, and a ``powerup``
-       case with EN falling inside a dropout.
+     - The release is armed only once the amplifier has driven GATE with EN
+       high since the bias last settled, held on a small capacitor (a
+       latch flipped state in our 50 ns-step transients). With EN falling
+       2 us into a 5 us dropout, no corner released, and VOUT stayed above
+       -0.10 V (``make turnoff``, dropout case).
+     - A ``powerup`` case with EN falling inside a dropout (next issue).
    * - 6. A square-law ramp of IREF's gate spreads 1.9 times over the
        corners.
      - Medium: the slope budget and the IBIAS time cannot both hold.
