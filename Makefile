@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset clean
 
 all: views signoff
 
@@ -115,3 +115,20 @@ turnoff: build/spice/ols_ctrl.spice
 		grep -q '^vmin = ' build/turnoff/$$name.log || { echo "turnoff: no figures in $$name" >&2; exit 1; }; \
 		echo "$$name $$(grep -E '^[a-z0-9_]+ = ' build/turnoff/$$name.log | tr '\n' ' ')"; \
 	done; done
+
+# design aid, not a test: the amplifier's input offset over 16 mismatch seeds of the kit at tt
+OFFSET_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+offset: build/spice/ols_ctrl.spice
+	@mkdir -p build/offset
+	@printf 'set num_threads=1\n' > build/offset/.spiceinit
+	@for seed in $(OFFSET_SEEDS); do \
+		sed -e "s|@MODELS@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@PROCESS@|tt_mm\n.option seed=$$seed|" \
+			-e "s|@SPICE@|$(CURDIR)/build/spice|" -e "s|@TEMP@|27|" -e "s|@VDD@|1.8|g" \
+			-e "s|@STRIP@|$$(sed -n 's/^rf = .*length = "\([0-9.]*\) um".*/\1/p' $(PARAMS))|" \
+			benches/aid/ampgain.sp > build/offset/seed$$seed.sp; \
+	done
+	@cd build/offset && for seed in $(OFFSET_SEEDS); do ( ngspice -b seed$$seed.sp > seed$$seed.log 2>&1 ) & done; wait
+	@for seed in $(OFFSET_SEEDS); do \
+		grep -h '^offset_mv = ' build/offset/seed$$seed.log || { echo "offset: no offset for seed $$seed" >&2; exit 1; }; \
+	done | awk '{ n++; sum += $$3; squares += $$3 * $$3 } END { mean = sum / n; \
+		printf "offset over %d seeds: mean %.2f mV, sigma %.2f mV\n", n, mean, sqrt((squares - n * mean * mean) / (n - 1)) }'

@@ -9,7 +9,7 @@ Rload vout vss 180
 Cdom vout vss {cdom}
 
 .control
-tran 50n 21u
+tran 50n 14u
 let ratio = v(vout) / v(vin)
 meas tran ton when ratio = 0.9 rise=1
 meas tran ipeak min i(vin)

@@ -18,7 +18,7 @@ Xstrip strip 0 0 sky130_fd_pr__res_high_po_0p35 l=@STRIP@
 Vstrip 0 strip 1
 
 .control
-dc vsns 0.030 0.040 0.00002
+dc vsns -0.030 0.100 0.00005
 let drive = v(vin) - v(ref)
 let input = v(ref) - v(sns)
 * over the swing of GATE at the limit, 0.5 V to 0.35 V under VIN
