@@ -1012,6 +1012,97 @@ after EN falls, except at ff_hot, where MP's leakage keeps the replica on and
 the weak pull-up alone holds GATE at VIN. The ``short``, ``powerup`` and
 ``turnoff_load`` benches of the next issue hold these on the extracted block.
 
+The whole block
+---------------
+
+The figures below are the ``limit``, ``iq`` and ``ron`` runs of the sign-off
+in ``.ci/run`` on a clean clone at commit 36c32fa, on the netlist that
+``signoff`` extracts from ``ols_limiter`` with wire resistance. We stopped that
+run before its start-up and fault runs, to start the final one. The limit is the ``limit`` bench solved from the
+fully-on state, the current is drawn from VIN with IBIAS fed from VIN, and
+``ron`` is VIN to VOUT at 10 mA with EN high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Limit, 0.1 ohm (mA)
+     - Limit, 25 ohm (mA)
+     - iq (uA)
+     - ioff (uA)
+     - ron (ohm)
+   * - tt
+     - 50.59
+     - 50.37
+     - 20.00
+     - 17.64
+     - 2.281
+   * - tt_cold
+     - 50.42
+     - 50.17
+     - 20.04
+     - 17.30
+     - 2.221
+   * - tt_hot
+     - 51.02
+     - 50.80
+     - 20.01
+     - 17.49
+     - 2.363
+   * - ss_cold
+     - 49.98
+     - 49.62
+     - 19.72
+     - 16.96
+     - 2.613
+   * - ss_hot
+     - 50.65
+     - 50.36
+     - 19.76
+     - 17.12
+     - 2.715
+   * - ff_cold
+     - 50.91
+     - 50.59
+     - 20.36
+     - 17.77
+     - 1.985
+   * - ff_hot
+     - 51.47
+     - 51.16
+     - 20.26
+     - 18.15
+     - 2.122
+
+The limit spans 49.62 to 51.47 mA, 3.7% of 50 mA end to end and within
++2.9% and -0.8% of it, against our target of 8% and the specification's 15%.
+The 25 ohm overload, which lands with the switch in triode, reads 0.2 to
+0.4 mA below the hard short. With IBIAS absent the block draws under 0.2 uA.
+The on-resistance is up to 0.10 ohm higher (ss_hot) than that of
+``ols_power`` with its gate at VSS, because the amplifier's output, through the NMOS cascode
+and the transmission gate, holds GATE a few hundred millivolts above VSS.
+
+Mismatch is the weak point. The first samples of the 40-sample stretch row
+at tt read 36.5 to 62.9 mA, and ``make offset`` gives the amplifier an input
+offset of 14 mV sigma over 16 of the kit's mismatch seeds. Most of it comes
+from the bottom mirror, whose devices work in weak inversion at 3.3 uA
+against a tail of 1.25 uA, so its threshold mismatch reaches the input
+multiplied by about five, and from the fold sources. Wider mirror units and
+longer fold sources cut it to about 1.5 mV, but then gm1 falls and RF must
+grow to about 50 strips, so that sizing is left to the doublet sweep (row
+``case:amp_offset``).
+
+Simulation cost
+~~~~~~~~~~~~~~~
+
+The extracted ``ols_limiter`` holds 13,491 resistors and 7,156 equations with
+131,124 fill-ins, twice the 60,710 of ``ols_power`` alone. An operating point
+from the fully-on start either converges directly in about 30 s at tt or
+falls into gmin stepping, which took 8 to 9 minutes for the same point in the
+sign-off run, and the 21 us start-up transient took 610 s at tt. The benches
+of this issue therefore take far longer than CI allows once every bench
+exists (row ``simcost:limiter_benches``).
+
 Rules for the test mux
 ----------------------
 
