@@ -40,7 +40,9 @@ Two more work on the schematic netlists of `build/spice`, one ngspice run per
 corner, and are not tests either:
 
     make ampgain    # open-loop gain, offset and bias currents of ols_ctrl, and gm1 RF
-    make turnoff    # enable into the hard short through 20 uH, then the ramped turn-off
+    make turnoff    # enable into the hard short through 20 uH, then the ramped turn-off,
+                    # and EN falling inside an IBIAS dropout
+    make offset     # the amplifier's input offset over 16 mismatch seeds of the kit at tt
 
 ## Tools
 
