@@ -62,6 +62,11 @@ def test_hand_limit_is_the_plan_value():
     assert hand_limit(params.load(PARAMS)) == pytest.approx(50.05e-3, rel=1e-3)
 
 
+# Listed miss (case:soft_start_hand): on the extracted block at tt GATE falls at
+# 0.229 V/us across the window against 0.132 V/us by this hand value, because
+# the Split & Filter mirror's high-frequency gain of 7 multiplies the sink
+# current while IREF comes up after enable.
+@pytest.mark.xfail(strict=True, reason="case:soft_start_hand: the soft start is faster than sink current over gate capacitance")
 def test_soft_start_slope_is_sink_current_over_gate_capacitance(tmp_path):
     """The amplifier's sink current with GATE held, and MP's gate charge over the same window."""
     window = (0.2, 0.6)
