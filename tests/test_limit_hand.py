@@ -63,7 +63,7 @@ def test_hand_limit_is_the_plan_value():
 
 
 # Listed miss (case:soft_start_hand): on the extracted block at tt GATE falls at
-# 0.229 V/us across the window against 0.132 V/us by this hand value, because
+# 0.229 V/us across the window against 0.132 V/us by this hand value, probably because
 # the Split & Filter mirror's high-frequency gain of 7 multiplies the sink
 # current while IREF comes up after enable.
 @pytest.mark.xfail(strict=True, reason="case:soft_start_hand: the soft start is faster than sink current over gate capacitance")
