@@ -1,7 +1,7 @@
 * dropout: EN falls inside a 5 us IBIAS dropout while the limit holds the hard short through 20 uH
 
 * A design aid, not a bench of the block. The fields between @ signs are
-* filled in by hand or by sed, one ngspice run per corner.
+* filled in by make turnoff, one ngspice run per corner.
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@
 .param vdd=@VDD@

@@ -1,7 +1,7 @@
 * turnoff: enable into the hard short through 20 uH, then EN falls, on the schematic netlists
 
 * A design aid, not a bench of the block. The fields between @ signs are
-* filled in by hand or by sed, one ngspice run per corner.
+* filled in by make turnoff, one ngspice run per corner.
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@
 .param vdd=@VDD@
