@@ -764,8 +764,7 @@ ols_ctrl
 bias lines from IBIAS, the IREF sink with its turn-off ramp, and the enable.
 Its schematic is one device list (``orglimitsizer.ctrl``), sized from the
 ``[ctrl]`` table of ``design/limiter.params.toml``, whose values come from the
-design-aid runs below and not yet from the sizer.params.toml``, which we set by hand and
-by the design-aid runs below; the sizer does not write it yet.
+design-aid runs below and not yet from the sizer.
 
 .. list-table::
    :header-rows: 1
