@@ -16,7 +16,7 @@ import time
 import tomllib
 
 from . import sensepath
-from .simcost import MeasureError, read_item
+from .simcost import MeasureError, fill, read_item
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "aid" / "sensecopy.sp"
@@ -172,14 +172,7 @@ def write_deck(netlist: pathlib.Path, corner: Corner, out: pathlib.Path,
         "@VOUT@": f"{corner.rload * NOMINAL_MA * 1e-3:g}",
         "@RAW@": RAW,
     }
-    text = template.read_text()
-    for field, value in fields.items():
-        if field not in text:
-            raise MeasureError(f"{template} has no {field} field")
-        text = text.replace(field, value)
-    left = sorted(set(re.findall(r"@[A-Z]+@", text)))
-    if left:
-        raise MeasureError(f"{template} has fields nobody fills: {', '.join(left)}")
+    text = fill(template, fields)
 
     out.mkdir(parents=True, exist_ok=True)
     (out / ".spiceinit").write_text(SPICEINIT)

@@ -8,7 +8,7 @@ import math
 import pathlib
 import statistics
 
-from .simcost import MeasureError
+from .simcost import MeasureError, read_cards
 
 PFET = "sky130_fd_pr__pfet_01v8"
 UNIT = "sky130_fd_pr__res_generic_po"
@@ -57,19 +57,7 @@ class Breakdown:
 # Inputs
 
 def read_elements(path: pathlib.Path) -> Elements:
-    cards, card = [], []
-    for line in pathlib.Path(path).read_text().splitlines():
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        if tokens[0].startswith("+"):
-            card += [token for token in [tokens[0][1:]] + tokens[1:] if token]
-            continue
-        if card:
-            cards.append(card)
-        card = tokens
-    if card:
-        cards.append(card)
+    cards = read_cards(path)
 
     found = Elements([], [], [])
     for tokens in cards:

@@ -54,6 +54,37 @@ PASSED, FAILED = 0, 1
 class MeasureError(Exception):
     pass
 
+def fill(template: pathlib.Path, fields: dict[str, str]) -> str:
+    """The template's text with every @FIELD@ filled; a field missing on either side fails."""
+    text = template.read_text()
+    for field, value in fields.items():
+        if field not in text:
+            raise MeasureError(f"{template} has no {field} field")
+        text = text.replace(field, value)
+    left = sorted(set(re.findall(r"@[A-Z]+@", text)))
+    if left:
+        raise MeasureError(f"{template} has fields nobody fills: {', '.join(left)}")
+    return text
+
+
+def read_cards(path) -> list[list[str]]:
+    """Tokens of each SPICE card, continuation lines joined, comments left out."""
+    cards, card = [], []
+    for line in pathlib.Path(path).read_text().splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].startswith("+"):
+            card += [token for token in [tokens[0][1:]] + tokens[1:] if token]
+            continue
+        if card:
+            cards.append(card)
+        card = tokens
+    if card:
+        cards.append(card)
+    return cards
+
+
 
 @dataclasses.dataclass
 class NetlistSize:
@@ -113,19 +144,7 @@ def element_nodes(tokens: list[str]) -> list[str]:
 
 def count_netlist(path: pathlib.Path) -> NetlistSize:
     """R elements and distinct nodes, ground aside, over every subcircuit of the file."""
-    cards, card = [], []
-    for line in path.read_text().splitlines():
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        if tokens[0].startswith("+"):
-            card += [token for token in [tokens[0][1:]] + tokens[1:] if token]
-            continue
-        if card:
-            cards.append(card)
-        card = tokens
-    if card:
-        cards.append(card)
+    cards = read_cards(path)
 
     resistors = 0
     nodes = set()
@@ -173,14 +192,7 @@ def write_deck(netlist: pathlib.Path, stop: str, out: pathlib.Path,
         "@SETTLE@": microseconds(STOPS[stop] - SETTLE),
         "@POINTS@": str(point_limit(stop)),
     }
-    text = template.read_text()
-    for field, value in fields.items():
-        if field not in text:
-            raise MeasureError(f"{template} has no {field} field")
-        text = text.replace(field, value)
-    left = sorted(set(re.findall(r"@[A-Z]+@", text)))
-    if left:
-        raise MeasureError(f"{template} has fields nobody fills: {', '.join(left)}")
+    text = fill(template, fields)
 
     out.mkdir(parents=True, exist_ok=True)
     (out / ".spiceinit").write_text(SPICEINIT)
