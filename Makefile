@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets clean
 
 all: views signoff
 
@@ -55,6 +55,11 @@ simcost: $(EXTRACTED) $(PY)
 # design aid, not a test: limit of the extracted ols_power under an ideal amplifier, every corner
 sensecopy: $(EXTRACTED) $(PY)
 	$(PY) -m orglimitsizer.sensecopy --netlist $(EXTRACTED) --out build/sensecopy
+
+# generated bench input, committed: Newton's starting points of the benches, from the schematic
+# at three processes and three temperatures; run it after a change to ols_ctrl's nets or sizes
+nodesets: build/spice/ols_ctrl.spice $(PY)
+	$(PY) -m orglimitsizer.nodesets --params $(PARAMS) --spice build/spice --out benches/nodesets.inc
 
 pending:
 	@echo "signoff/pending (unmet rows and unbuilt parts):"

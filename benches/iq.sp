@@ -3,36 +3,38 @@
 Xdut vin vout vss en ibias sns ref ols_limiter
 Vin vin 0 {vdd}
 Vss vss 0 0
-Iibias vin ibias 2u
+Ven en 0 {state == 1 ? 0 : vdd}
+Iibias vin ibias {state == 2 ? 0 : 2u}
 Cdom vout vss {cdom}
 
-* Newton's starting point: the control half as the schematic solves it at tt,
-* with VIN-referred nodes given from vdd. Without it ngspice falls into gmin
-* stepping on the extracted netlist, which takes minutes.
-.option itl1=1000
-.nodeset v(xdut.xctrl_b0)=0.27 v(xdut.xctrl_ir)=0.28 v(xdut.xctrl_nc)=0.99 v(xdut.xctrl_nr)=0.99
-+ v(xdut.xctrl_pb)={vdd-1.12} v(xdut.xctrl_pc)={vdd-1.27} v(xdut.xctrl_tail)={vdd-0.76}
-+ v(xdut.xctrl_fa)={vdd-0.18} v(xdut.xctrl_fb)={vdd-0.18} v(xdut.xctrl_m1)=0.55 v(xdut.xctrl_m2g)=0.55
-+ v(xdut.xctrl_md)=0.24 v(xdut.xctrl_m3d)=0.25 v(xdut.xctrl_r1)=0.5 v(xdut.xctrl_rep)=0.5
-
-* EN from a divider, so alter can take it to either rail
-Rup vin en 1
-Rdown en vss 1e12
+* The state picks the stimulus and Newton's starting point, the control half
+* as the schematic solves it in that state: 0 enabled, 1 disabled, 2 no IBIAS.
+.param state=0
+.include nodesets.inc
 
 .control
+* The nodesets follow the corner's temperature (see nodesets.inc). At 27 C the
+* values read with the deck hold, and reading the circuit again would cost as
+* much as the analysis.
+let temp_c = $temp
+if temp_c <> 27
+  alterparam tcorner = $temp
+  reset
+end
 op
 let iq_ua = -1e6 * i(vin)
 echo "iq_ua = $&iq_ua"
 
-alter rup = 1e12
-alter rdown = 1
+alterparam state=1
+alterparam tcorner = $temp
+reset
 op
 let ioff_ua = -1e6 * i(vin)
 echo "ioff_ua = $&ioff_ua"
 
-alter rup = 1
-alter rdown = 1e12
-alter iibias dc = 0
+alterparam state=2
+alterparam tcorner = $temp
+reset
 op
 let inobias_ua = -1e6 * i(vin)
 echo "inobias_ua = $&inobias_ua"

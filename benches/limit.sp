@@ -1,4 +1,4 @@
-* limit: settled current into rsc, solved from the fully-on state
+* limit: settled current into rsc, followed down from the fully-on state
 
 Xdut vin vout vss en ibias sns ref ols_limiter
 Vin vin 0 {vdd}
@@ -9,25 +9,32 @@ Vload vout load 0
 Rsc load vss {rsc}
 Cdom vout vss {cdom}
 
-* Newton's starting point: the control half as the schematic solves it at tt,
-* with VIN-referred nodes given from vdd. Without it ngspice falls into gmin
-* stepping on the extracted netlist, which takes minutes.
-.option itl1=1000
-.nodeset v(xdut.xctrl_b0)=0.27 v(xdut.xctrl_ir)=0.28 v(xdut.xctrl_nc)=0.99 v(xdut.xctrl_nr)=0.99
-+ v(xdut.xctrl_pb)={vdd-1.12} v(xdut.xctrl_pc)={vdd-1.27} v(xdut.xctrl_tail)={vdd-0.76}
-+ v(xdut.xctrl_fa)={vdd-0.18} v(xdut.xctrl_fb)={vdd-0.18} v(xdut.xctrl_m1)=0.55 v(xdut.xctrl_m2g)=0.55
-+ v(xdut.xctrl_md)=0.24 v(xdut.xctrl_m3d)=0.25 v(xdut.xctrl_r1)=0.5 v(xdut.xctrl_rep)=0.5
-+ v(xdut.xctrl_vc)=0.99 v(xdut.xctrl_bpn)=0 v(xdut.xctrl_dn)=0 v(xdut.xctrl_rd)=0 v(xdut.xctrl_rdc)=0
-+ v(xdut.xctrl_enable)={vdd} v(xdut.xctrl_enb)=0 v(xdut.xctrl_rdy)={vdd} v(xdut.xctrl_rdyb)=0
-+ v(xdut.xctrl_x)={vdd} v(xdut.xctrl_conn)={vdd} v(xdut.xctrl_connb)=0 v(xdut.xctrl_rel)=0
-+ v(xdut.xctrl_relb)={vdd} v(xdut.xctrl_hold)=0 v(xdut.xctrl_holdb)={vdd}
-
-* GATE starts near VSS, so a fully-on solution would be found if there were one
-.nodeset v(xdut.gate)=0.1 v(xdut.xctrl_aout)=0.1
+* Newton's starting point: the control half fully on, as the schematic solves it
+.param state=0
+.include nodesets.inc
+.csparam rsc_end = {rsc}
 
 .control
-op
-let ilim_ma = 1000 * i(vload)
-echo "ilim_ma = $&ilim_ma"
+* The nodesets follow the corner's temperature (see nodesets.inc). At 27 C the
+* values read with the deck hold, and reading the circuit again would cost as
+* much as the analysis.
+let temp_c = $temp
+if temp_c <> 27
+  alterparam tcorner = $temp
+  reset
+end
+* With rsc + 40 ohm the switch is fully on (under 43 mA), GATE near VSS. The
+* sweep lowers the load in 2 ohm steps to rsc, each point solved from the one
+* before, so the limit is reached from the fully-on state and a fully-on
+* solution could not hide (3 ohm steps fell into gmin stepping at the bend
+* into the limit). The figure is printed only if the sweep ended at rsc.
+let rsc_start = rsc_end + 40
+dc rsc $&rsc_start $&rsc_end -2
+let last = length(i(vload)) - 1
+let rsc_last = v(load)[last] / i(vload)[last]
+if abs(rsc_last / rsc_end - 1) < 1e-3
+  let ilim_ma = 1000 * i(vload)[last]
+  echo "ilim_ma = $&ilim_ma"
+end
 .endc
 .end

@@ -8,7 +8,20 @@ Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 Rload vout vss 180
 Cdom vout vss {cdom}
 
+* Newton's starting point: the control half disabled with the bias present,
+* as the schematic solves it
+.param state=1
+.include nodesets.inc
+
 .control
+* The nodesets follow the corner's temperature (see nodesets.inc). At 27 C the
+* values read with the deck hold, and reading the circuit again would cost as
+* much as the analysis.
+let temp_c = $temp
+if temp_c <> 27
+  alterparam tcorner = $temp
+  reset
+end
 tran 50n 14u
 let ratio = v(vout) / v(vin)
 meas tran ton when ratio = 0.9 rise=1

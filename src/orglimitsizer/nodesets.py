@@ -1,0 +1,162 @@
+"""Newton's starting points for the benches: the control half's nets as the schematic solves them.
+
+The extracted ols_limiter does not converge by Newton's method from ngspice's
+own starting point: the control half holds logic, capacitor memories and a
+high-gain loop, and gmin or source stepping on the extracted netlist takes
+from minutes to beyond the run's time-out. The schematic solves in seconds.
+This module solves the schematic in each state a bench starts from, for each
+process with its corner supply (ss at 1.62 V, tt at 1.8 V, ff at 1.98 V) at
+-40, 27 and 125 C, and writes one .nodeset card per net of ols_ctrl. The card
+picks the state by the bench's parameter state (0 enabled and fully on, 1
+disabled with the bias present, 2 enabled without IBIAS), the process by vdd,
+and interpolates in the parameter tcorner, which the bench sets from ngspice's
+temperature before its first analysis. Nodesets at 27 C alone left Newton to
+fall into gmin stepping at most cold and hot corners. The nodesets only steer
+Newton's first iterations; the benches' figures come from the extracted
+netlist alone.
+
+    python -m orglimitsizer.nodesets --params design/limiter.params.toml --spice build/spice --out benches/nodesets.inc
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import pathlib
+import re
+import concurrent.futures
+import subprocess
+import sys
+import tempfile
+
+from . import ctrl, netlist, params
+from .simcost import MeasureError, fill
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+TEMPLATE = ROOT / "benches" / "aid" / "nodesets.sp"
+
+# The states, in the order of the bench parameter state. "on" is the switch
+# fully on into 100 ohm (17.6 mA, under the limit): the start of the limit
+# bench's sweep, and close to ron's 10 mA and iq's open output.
+STATES = {
+    "on": {"@EN@": "@VDD@", "@IBIAS@": "2u", "@LOAD@": "100"},
+    "off": {"@EN@": "0", "@IBIAS@": "2u", "@LOAD@": "1e9"},
+    "nobias": {"@EN@": "@VDD@", "@IBIAS@": "0", "@LOAD@": "1e9"},
+}
+# each process at its corner supply; a bench's vdd picks the nearest
+PROCESSES = {"ss": 1.62, "tt": 1.8, "ff": 1.98}
+TEMPERATURES = (-40, 27, 125)
+NOMINAL_TEMP = 27
+WORKERS = 8
+
+# ngspice reads these before it parses the deck
+SPICEINIT = "set num_threads=1\n"
+
+VALUE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def ctrl_nets(limiter: params.Limiter) -> list[str]:
+    """SPICE names of ols_ctrl's inner nets, as the extracted top cell keeps them."""
+    devices = ctrl.devices(limiter.ctrl)
+    names = netlist.spice_names(ctrl.nets(devices), ctrl.PORTS)
+    return [names[net] for net in ctrl.nets(devices) if net not in ctrl.PORTS]
+
+
+def parse(text: str, nets: list[str]) -> dict[str, float]:
+    """Voltages of the nets (xctrl's, and GATE) from ngspice's 'print all'; a missing net fails."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"unreadable value in {line!r}") from error
+    found = {}
+    for net in nets:
+        key = "xdut.gate" if net == "GATE" else f"xdut.xctrl.{net.lower()}"
+        if key not in values:
+            raise MeasureError(f"ngspice printed no voltage for {key}")
+        found[net] = values[key]
+    return found
+
+
+def solve(spice: pathlib.Path, state: str, process: str, temp: int, nets: list[str],
+          work: pathlib.Path) -> dict[str, float]:
+    vdd = f"{PROCESSES[process]:g}"
+    fields = {"@MODELS@": f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice",
+              "@PROCESS@": process, "@TEMP@": str(temp), "@SPICE@": str(spice.resolve())}
+    fields.update({key: value.replace("@VDD@", vdd) for key, value in STATES[state].items()})
+    fields["@VDD@"] = vdd
+    name = f"{state}_{process}_{temp}"
+    deck = work / f"{name}.sp"
+    deck.write_text(fill(TEMPLATE, fields))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=600)
+    log = run.stdout + run.stderr
+    (work / f"{name}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"\berror\b|simulation\(s\) aborted", log, re.I):
+        raise MeasureError(f"ngspice failed on {name}; see its log in {work}")
+    return parse(run.stdout, nets)
+
+
+def in_temperature(values: dict[int, float]) -> str:
+    """Piecewise linear in tcorner through the values at -40, 27 and 125 C."""
+    cold, nominal, hot = (values[temp] for temp in TEMPERATURES)
+    below = (nominal - cold) / (NOMINAL_TEMP - TEMPERATURES[0])
+    above = (hot - nominal) / (TEMPERATURES[-1] - NOMINAL_TEMP)
+    return (f"(tcorner < {NOMINAL_TEMP} ? {nominal:.4f}{below:+.6f}*(tcorner-{NOMINAL_TEMP}) : "
+            f"{nominal:.4f}{above:+.6f}*(tcorner-{NOMINAL_TEMP}))")
+
+
+def in_process(values: dict[str, dict[int, float]]) -> str:
+    """The process picked by vdd: under 1.71 V ss, over 1.89 V ff, else tt."""
+    return (f"(vdd < 1.71 ? {in_temperature(values['ss'])} : vdd > 1.89 ? {in_temperature(values['ff'])} : "
+            f"{in_temperature(values['tt'])})")
+
+
+def card(net: str, values: dict[str, dict[str, dict[int, float]]]) -> str:
+    """One .nodeset card: state, then process, then temperature."""
+    on, off, nobias = (in_process(values[state]) for state in STATES)
+    node = "xdut.gate" if net == "GATE" else f"xdut.xctrl_{net}"
+    return f".nodeset v({node})={{state == 1 ? {off} : state == 2 ? {nobias} : {on}}}"
+
+
+def write(limiter: params.Limiter, spice: pathlib.Path, out: pathlib.Path) -> None:
+    nets = ["GATE"] + ctrl_nets(limiter)
+    points = [(state, process, temp) for state in STATES for process in PROCESSES for temp in TEMPERATURES]
+    values: dict[str, dict] = {net: {} for net in nets}
+    with tempfile.TemporaryDirectory() as scratch:
+        work = pathlib.Path(scratch)
+        (work / ".spiceinit").write_text(SPICEINIT)
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            solved = pool.map(lambda point: solve(spice, *point, nets, work), points)
+            for (state, process, temp), found in zip(points, solved):
+                for net, value in found.items():
+                    values[net].setdefault(state, {}).setdefault(process, {})[temp] = value
+    lines = ["* Generated by 'make nodesets' (python -m orglimitsizer.nodesets); do not edit.",
+             "* Newton's starting points: ols_ctrl's nets as the schematic solves them, ss at 1.62 V,",
+             "* tt at 1.8 V and ff at 1.98 V, each at -40, 27 and 125 C. The bench sets the parameter",
+             "* state (0 enabled and fully on into 100 ohm, 1 disabled with the bias present, 2 without",
+             "* IBIAS) and sets tcorner from ngspice's temperature ('alterparam tcorner = $temp', reset).",
+             ".param tcorner=27"]
+    lines += [card(net, values[net]) for net in nets]
+    out.write_text("\n".join(lines) + "\n")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--params", required=True)
+    parser.add_argument("--spice", required=True, help="folder of the schematic netlists")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        write(params.load(arguments.params), pathlib.Path(arguments.spice), pathlib.Path(arguments.out))
+    except (MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"nodesets: {error}", file=sys.stderr)
+        return 1
+    print(f"nodesets: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
