@@ -1,4 +1,4 @@
-* limit: settled current into rsc, followed down from the fully-on state
+* limit: settled current into rsc
 
 Xdut vin vout vss en ibias sns ref ols_limiter
 Vin vin 0 {vdd}
@@ -9,10 +9,14 @@ Vload vout load 0
 Rsc load vss {rsc}
 Cdom vout vss {cdom}
 
-* Newton's starting point: the control half fully on, as the schematic solves it
-.param state=0
+* Newton's starting point: the control half at the limit into the locked
+* 0.1 ohm (state 3) or 25 ohm (state 4), as the schematic solves it at the
+* corner. signoff runs ngspice in HSPICE compatibility (ngbehavior hsa), where
+* a dc sweep from the fully-on state fell into gmin stepping at every point
+* past the bend into the limit, and an operating point from GATE near VSS fell
+* into gmin and source stepping at most corners.
+.param state={rsc < 1 ? 3 : 4}
 .include nodesets.inc
-.csparam rsc_end = {rsc}
 
 .control
 * The nodesets follow the corner's temperature (see nodesets.inc). At 27 C the
@@ -23,18 +27,8 @@ if temp_c <> 27
   alterparam tcorner = $temp
   reset
 end
-* With rsc + 40 ohm the switch is fully on (under 43 mA), GATE near VSS. The
-* sweep lowers the load in 2 ohm steps to rsc, each point solved from the one
-* before, so the limit is reached from the fully-on state and a fully-on
-* solution could not hide (3 ohm steps fell into gmin stepping at the bend
-* into the limit). The figure is printed only if the sweep ended at rsc.
-let rsc_start = rsc_end + 40
-dc rsc $&rsc_start $&rsc_end -2
-let last = length(i(vload)) - 1
-let rsc_last = v(load)[last] / i(vload)[last]
-if abs(rsc_last / rsc_end - 1) < 1e-3
-  let ilim_ma = 1000 * i(vload)[last]
-  echo "ilim_ma = $&ilim_ma"
-end
+op
+let ilim_ma = 1000 * i(vload)
+echo "ilim_ma = $&ilim_ma"
 .endc
 .end

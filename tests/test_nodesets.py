@@ -19,7 +19,7 @@ INCLUDE = ROOT / "benches" / "nodesets.inc"
 VALUES = {
     state: {process: {-40: base + offset - 0.134, 27: base + offset, 125: base + offset + 0.049}
             for process, offset in {"ss": 0.3, "tt": 0.0, "ff": -0.2}.items()}
-    for state, base in {"on": 0.6, "off": 1.1, "nobias": 0.25}.items()
+    for state, base in {"on": 0.6, "off": 1.1, "nobias": 0.25, "short": 0.8, "overload": 0.45}.items()
 }
 
 
@@ -55,7 +55,7 @@ def test_parse_fails_on_a_garbled_value():
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-@pytest.mark.parametrize("state, name", [(0, "on"), (1, "off"), (2, "nobias")])
+@pytest.mark.parametrize("state, name", [(0, "on"), (1, "off"), (2, "nobias"), (3, "short"), (4, "overload")])
 @pytest.mark.parametrize("vdd, process", [(1.62, "ss"), (1.8, "tt"), (1.98, "ff")])
 def test_card_picks_state_process_and_temperature(tmp_path, state, name, vdd, process):
     card = nodesets.card("b0", VALUES)

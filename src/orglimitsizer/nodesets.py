@@ -8,7 +8,8 @@ This module solves the schematic in each state a bench starts from, for each
 process with its corner supply (ss at 1.62 V, tt at 1.8 V, ff at 1.98 V) at
 -40, 27 and 125 C, and writes one .nodeset card per net of ols_ctrl. The card
 picks the state by the bench's parameter state (0 enabled and fully on, 1
-disabled with the bias present, 2 enabled without IBIAS), the process by vdd,
+disabled with the bias present, 2 enabled without IBIAS, 3 and 4 at the limit
+into 0.1 and 25 ohm), the process by vdd,
 and interpolates in the parameter tcorner, which the bench sets from ngspice's
 temperature before its first analysis. Nodesets at 27 C alone left Newton to
 fall into gmin stepping at most cold and hot corners. The nodesets only steer
@@ -36,12 +37,15 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "aid" / "nodesets.sp"
 
 # The states, in the order of the bench parameter state. "on" is the switch
-# fully on into 100 ohm (17.6 mA, under the limit): the start of the limit
-# bench's sweep, and close to ron's 10 mA and iq's open output.
+# fully on into 100 ohm (17.6 mA, under the limit), close to ron's 10 mA and
+# iq's open output; "short" and "overload" hold the limit into the locked
+# 0.1 and 25 ohm.
 STATES = {
     "on": {"@EN@": "@VDD@", "@IBIAS@": "2u", "@LOAD@": "100"},
     "off": {"@EN@": "0", "@IBIAS@": "2u", "@LOAD@": "1e9"},
     "nobias": {"@EN@": "@VDD@", "@IBIAS@": "0", "@LOAD@": "1e9"},
+    "short": {"@EN@": "@VDD@", "@IBIAS@": "2u", "@LOAD@": "0.1"},
+    "overload": {"@EN@": "@VDD@", "@IBIAS@": "2u", "@LOAD@": "25"},
 }
 # each process at its corner supply; a bench's vdd picks the nearest
 PROCESSES = {"ss": 1.62, "tt": 1.8, "ff": 1.98}
@@ -116,9 +120,10 @@ def in_process(values: dict[str, dict[int, float]]) -> str:
 
 def card(net: str, values: dict[str, dict[str, dict[int, float]]]) -> str:
     """One .nodeset card: state, then process, then temperature."""
-    on, off, nobias = (in_process(values[state]) for state in STATES)
+    on, *others = (in_process(values[state]) for state in STATES)
     node = "xdut.gate" if net == "GATE" else f"xdut.xctrl_{net}"
-    return f".nodeset v({node})={{state == 1 ? {off} : state == 2 ? {nobias} : {on}}}"
+    choice = "".join(f"state == {number} ? {value} : " for number, value in enumerate(others, start=1))
+    return f".nodeset v({node})={{{choice}{on}}}"
 
 
 def write(limiter: params.Limiter, spice: pathlib.Path, out: pathlib.Path) -> None:
@@ -137,7 +142,8 @@ def write(limiter: params.Limiter, spice: pathlib.Path, out: pathlib.Path) -> No
              "* Newton's starting points: ols_ctrl's nets as the schematic solves them, ss at 1.62 V,",
              "* tt at 1.8 V and ff at 1.98 V, each at -40, 27 and 125 C. The bench sets the parameter",
              "* state (0 enabled and fully on into 100 ohm, 1 disabled with the bias present, 2 without",
-             "* IBIAS) and sets tcorner from ngspice's temperature ('alterparam tcorner = $temp', reset).",
+             "* IBIAS, 3 at the limit into 0.1 ohm, 4 at the limit into 25 ohm) and sets tcorner from",
+             "* ngspice's temperature ('alterparam tcorner = $temp', reset).",
              ".param tcorner=27"]
     lines += [card(net, values[net]) for net in nets]
     out.write_text("\n".join(lines) + "\n")
