@@ -1016,11 +1016,14 @@ The whole block
 ---------------
 
 The figures below are the ``limit``, ``iq`` and ``ron`` runs of the sign-off
-in ``.ci/run`` on a clean clone at commit 36c32fa, on the netlist that
-``signoff`` extracts from ``ols_limiter`` with wire resistance. We stopped that
-run before its start-up and fault runs, to start the final one. The limit is the ``limit`` bench solved from the
-fully-on state, the current is drawn from VIN with IBIAS fed from VIN, and
-``ron`` is VIN to VOUT at 10 mA with EN high.
+in ``.ci/run`` on a clean clone at commit 90b56ae (two cores), on the netlist
+that ``signoff`` extracts from ``ols_limiter`` with wire resistance. The limit
+is the ``limit`` bench's operating point, solved from the schematic's limit
+state at the corner (Simulation cost, below); the current is drawn from VIN
+with IBIAS fed from VIN, and ``ron`` is VIN to VOUT at 10 mA with EN high.
+The sign-off runs at 36c32fa and 688d2fa, whose operating points fell into
+gmin stepping from the old partial nodesets, agreed with these within
+0.05 mA, except tt into 0.1 ohm (50.59 mA).
 
 .. list-table::
    :header-rows: 1
@@ -1032,8 +1035,8 @@ fully-on state, the current is drawn from VIN with IBIAS fed from VIN, and
      - ioff (uA)
      - ron (ohm)
    * - tt
-     - 50.59
-     - 50.37
+     - 50.63
+     - 50.41
      - 20.00
      - 17.64
      - 2.281
@@ -1050,8 +1053,8 @@ fully-on state, the current is drawn from VIN with IBIAS fed from VIN, and
      - 17.49
      - 2.363
    * - ss_cold
-     - 49.98
-     - 49.62
+     - 49.99
+     - 49.63
      - 19.72
      - 16.96
      - 2.613
@@ -1063,7 +1066,7 @@ fully-on state, the current is drawn from VIN with IBIAS fed from VIN, and
      - 2.715
    * - ff_cold
      - 50.91
-     - 50.59
+     - 50.60
      - 20.36
      - 17.77
      - 1.985
@@ -1074,16 +1077,16 @@ fully-on state, the current is drawn from VIN with IBIAS fed from VIN, and
      - 18.15
      - 2.122
 
-The limit spans 49.62 to 51.47 mA, 3.7% of 50 mA end to end and within
-+2.9% and -0.8% of it, against our target of 8% and the specification's 15%.
+The limit spans 49.63 to 51.47 mA, 3.7% of 50 mA end to end and within
++2.9% and -0.7% of it, against our target of 8% and the specification's 15%.
 The 25 ohm overload, which lands with the switch in triode, reads 0.2 to
 0.4 mA below the hard short. With IBIAS absent the block draws under 0.2 uA.
 The on-resistance is up to 0.10 ohm higher (ss_hot) than that of
 ``ols_power`` with its gate at VSS, because the amplifier's output, through the NMOS cascode
 and the transmission gate, holds GATE a few hundred millivolts above VSS.
 
-Mismatch is the weak point. The first samples of the 40-sample stretch row
-at tt read 36.5 to 62.9 mA, and ``make offset`` gives the amplifier an input
+Mismatch is the weak point. The 40 samples of the stretch row at tt read
+36.5 to 62.9 mA, a sigma of 14.5% of their 51.52 mA mean (run at 90b56ae), and ``make offset`` gives the amplifier an input
 offset of 14 mV sigma over 16 of the kit's mismatch seeds. Most of it comes
 from the bottom mirror, whose devices work in weak inversion at 3.3 uA
 against a tail of 1.25 uA, so its threshold mismatch reaches the input
@@ -1095,13 +1098,131 @@ grow to about 50 strips, so that sizing is left to the doublet sweep (row
 Simulation cost
 ~~~~~~~~~~~~~~~
 
-The extracted ``ols_limiter`` holds 13,491 resistors and 7,156 equations with
-131,124 fill-ins, twice the 60,710 of ``ols_power`` alone. An operating point
-from the fully-on start either converges directly in about 30 s at tt or
-falls into gmin stepping, which took 8 to 9 minutes for the same point in the
-sign-off run, and the 21 us start-up transient took 610 s at tt. The benches
-of this issue therefore take far longer than CI allows once every bench
-exists (row ``simcost:limiter_benches``).
+The extracted ``ols_limiter`` holds 14,371 resistors, 7,044 capacitors and
+1,024 devices on 7,159 equations (one ``signoff sim`` extraction at c92f22c,
+read by ngspice 45). ``signoff`` runs ngspice in HSPICE compatibility: every
+run log reads "Compatibility modes selected: hs a". Three things we found on
+this netlist decide how the DC benches are written.
+
+* **Starting points.** From ngspice's own start, or from the 35 hand-picked
+  nodesets that the benches carried until c92f22c, Newton's method did not
+  converge on the extracted block, and gmin or source stepping took from
+  minutes to beyond the 30-minute time-out: the CI run at c92f22c lost the
+  ``limit`` run at tt_cold into 0.1 ohm and the ``iq`` run at ff_cold that
+  way, took 7,101 s and failed. The same happened on the schematic, where
+  Newton converged in 7 iterations only from a complete set of nodesets taken
+  from the schematic's own solution at the same corner. ``make nodesets``
+  (``orglimitsizer.nodesets``) now solves the schematic ``ols_limiter`` in
+  five states (fully on into 100 ohm, disabled, without IBIAS, and at the
+  limit into 0.1 and 25 ohm), for ss at 1.62 V, tt at 1.8 V and ff at
+  1.98 V, each at -40, 27 and 125 C, and writes one ``.nodeset`` card per net
+  of ``ols_ctrl`` into ``benches/nodesets.inc``. Each bench sets the state,
+  ``vdd`` picks the process, and the bench reads ngspice's temperature into
+  the parameter ``tcorner`` (``alterparam`` and ``reset``, skipped at 27 C).
+  Nodesets from 27 C alone still fell into gmin stepping at most cold and hot
+  corners of the schematic: the 27 C value of any one of the bias nodes
+  ``b0``, ``nc`` and ``m1``, each off by at most 52 mV at -40 C, was enough
+  to send Newton there.
+* **No sweeps.** Under HSPICE compatibility a ``dc`` sweep of the load from
+  the fully-on state into the limit fell into gmin stepping at every point
+  past the bend into the limit, even in 0.5 ohm steps, while the same sweep
+  without compatibility converged at every point. An operating point from
+  GATE near VSS (GATE and the amplifier's output at 0.1 V, every other net
+  at the limit state) fell into gmin or source stepping in 10 of the 14
+  schematic cases. The ``limit`` bench therefore starts from the schematic's limit
+  state at the corner, not from the fully-on state that the issue asked for
+  (row ``case:limit_fully_on_start``).
+* **Solver.** KLU (``.options klu``) takes about 15 ms per Newton iteration
+  on this netlist against about 0.3 s, but on the extracted ``ols_power`` alone with
+  GATE held at 0.8 V it failed Newton, gmin and source stepping, where ngspice's
+  default sparse solver converged in 7 iterations, and a KLU run of the whole
+  block read 50.80 mA at tt_cold against 50.42 mA with the default. The
+  benches keep the default solver.
+
+One risk stays open. When Newton, gmin and source stepping all fail, ngspice
+45 falls back to a transient from zero with the sources at full value
+("Transient op started", 10 us by default) and reports success. A forced
+1 ns such run on the extracted block gave 42.94 mA, which is not a settled
+limit, and whether 10 us settles the block's enable sequence is not shown; a
+bench would print the result as a figure. No bench detects
+that fallback yet (row ``case:optran_fallback``).
+
+With the nodesets, every DC bench of the seven corners converged directly on
+the extracted block (our own runs of each bench on the deck header and the
+extracted netlist that ``signoff sim`` wrote, with HSPICE compatibility,
+eight at a time on this machine): ``limit`` in 10 to
+16 s, ``iq`` with its three operating points in 27 to 38 s and ``ron`` in 10
+to 18 s, against 85 to 1,471 s for ``limit`` in the sign-off run at 688d2fa.
+The figures agreed with that run within 0.05 mA (ngspice's default relative
+tolerance), except tt into 0.1 ohm, 50.63 against 50.59 mA.
+
+The sign-off stage of ``.ci/run`` at 90b56ae, run on a clean clone with
+``taskset`` holding it to two of this machine's cores, took 2,625 s (spec
+2,364 s, faults 258 s, pex 101 s, drc 65 s, lvs 50 s, lef 10 s), and the
+whole ``.ci/run`` 2,716 s. The table gives the wall time of each ngspice run
+from its deck to the last line of its log, with two runs sharing the two
+cores, so about the CPU time of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - limit, 0.1 ohm (s)
+     - 16
+     - 14
+     - 12
+     - 11
+     - 13
+     - 13
+     - 15
+   * - limit, 25 ohm (s)
+     - 15
+     - 14
+     - 12
+     - 11
+     - 13
+     - 13
+     - 13
+   * - iq, three operating points (s)
+     - 33
+     - 35
+     - 32
+     - 29
+     - 38
+     - 31
+     - 29
+   * - ron (s)
+     - 16
+     - 14
+     - 14
+     - 14
+     - 14
+     - 13
+     - 14
+   * - startup, 14 us (s)
+     - 303
+     - 191
+     - 192
+     - 182
+     - 146
+     - 145
+     - 138
+
+The 40 mismatch samples of ``limit`` at tt took 2,668 s in all: 31 converged
+directly in 12 to 20 s, and 9 fell into gmin stepping from the nominal
+nodesets and took 124 to 388 s each, the largest share of the run. The
+faults stage took 258 s for both faults; ``sense_width_doubled`` rebuilt the
+views and ran the 14 ``limit`` runs, which read 29.87 to 30.77 mA, all 14
+outside the band.
+Row ``simcost:limiter_benches`` stays open until the transient benches of the
+next issue fit the same 60 minutes.
 
 Rules for the test mux
 ----------------------

@@ -49,8 +49,14 @@ Findings of the first review
        copy of MP in every region. ``ols_power`` draws RP, RS and RREF from one
        res_generic_po unit (100 in parallel, 2 in series, 249 in series).
      - Row ``limit`` at ``rsc`` 0.1 and 25 ohm, from the ``limit`` bench on
-       the extracted ``ols_limiter``, solved from the fully-on state (GATE
-       near VSS). ``loop`` is step 3.
+       the extracted ``ols_limiter``. Since 90b56ae that bench solves from
+       the schematic's limit state at the corner, not from the fully-on
+       state, because signoff's HSPICE compatibility sends Newton from GATE
+       near VSS into gmin or source stepping; so a second operating point
+       such as the one at ss_hot would not be sought there (row
+       ``case:limit_fully_on_start``). The 25 ohm overload landing on the
+       switched-on block in the ``powerup`` bench of the next issue reaches
+       the limit from fully on in time. ``loop`` is step 3.
    * - 3. Turning off during an inductive short drives VOUT to about
        -I sqrt(L/cdom), -22 V at 20 uH.
      - Overstresses the 1.8 V switch after almost every short.

@@ -54,8 +54,8 @@ def test_limit_at_tt_matches_resistor_ratio():
     limiter = params.load(PARAMS)
     hand = hand_limit(limiter)
     for rsc in ("0.1", "25"):
-        measured = limit_figure("tt", rsc)
-        assert abs(measured / hand - 1) < 0.10, f"limit {measured} mA at rsc {rsc}, hand {hand * 1e3:.2f} mA"
+        measured = limit_figure("tt", rsc) * 1e-3  # signoff prints mA
+        assert abs(measured / hand - 1) < 0.10, f"limit {measured * 1e3} mA at rsc {rsc}, hand {hand * 1e3:.2f} mA"
 
 
 def test_hand_limit_is_the_plan_value():

@@ -25,6 +25,12 @@ runs the unit tests, then `signoff run`, then the hand checks that hold the
 figures of that run against our own calculations (`make handcheck`). Our own
 layout check on MP's guard rings runs alone with `make rings`.
 
+The DC benches start Newton's method from `benches/nodesets.inc`, the control
+half's nets as the schematic solves them in each bench's state, process and
+temperature. `make nodesets` writes that file (about two minutes); run it and
+commit the result after any change to `ols_ctrl`'s nets or sizes. A unit test
+fails when the file no longer names exactly the nets of `ols_ctrl`.
+
 Three design aids work on the extraction with wire resistance. Each extracts
 `ols_power` with `signoff extract` first (`make extract`), and none is a test:
 
