@@ -1224,6 +1224,27 @@ outside the band.
 Row ``simcost:limiter_benches`` stays open until the transient benches of the
 next issue fit the same 60 minutes.
 
+Where the transient cost comes from, for the next issue (design-aid runs at
+tt on the netlist that ``signoff sim`` extracted at c92f22c, with HSPICE
+compatibility, not sign-off runs). Of its 7,044 capacitors, 6,224 couple two
+nets other than VSS, with a median of 52 aF, and nearly every pair of
+``ols_ctrl``'s nets is coupled by exactly four of them. We expect that from
+each net's met4 trunk crossing the other nets' met3 tracks in the channels,
+but have not traced it in the layout yet. Dropping them from the netlist cut
+the fill-ins from 126,358 to 76,812 and the first 3 us of the start-up
+transient from 108 s to 41 s of transient analysis (dropping only those under
+1 fF: 90,616 fill-ins, 50 s). A draft of the ``short`` bench, EN rising into
+0.1 ohm through 20 uH and falling after 39 us, 90 us in all, took 2,059 s of
+transient analysis as extracted (2,304 time points, 1,722 s of
+factorisation) and 819 s without the coupling capacitors (2,349 time points,
+556 s of factorisation). Both read 50.58 mA with no overshoot; the lowest
+VOUT after the turn-off, without an amplifier offset, read -0.095 V as
+extracted and -0.112 V without the coupling capacitors, so they are not
+negligible there. At that cost the ``short`` bench alone, five inductances
+at seven corners, would take hours on two cores, so the next issue starts
+with ``ols_ctrl``'s routing (trunks that cross fewer tracks) and with windows
+sized to the events.
+
 Rules for the test mux
 ----------------------
 
