@@ -1228,9 +1228,11 @@ Where the transient cost comes from, for the next issue (design-aid runs at
 tt on the netlist that ``signoff sim`` extracted at c92f22c, with HSPICE
 compatibility, not sign-off runs). Of its 7,044 capacitors, 6,224 couple two
 nets other than VSS, with a median of 52 aF, and nearly every pair of
-``ols_ctrl``'s nets is coupled by exactly four of them. We expect that from
-each net's met4 trunk crossing the other nets' met3 tracks in the channels,
-but have not traced it in the layout yet. Dropping them from the netlist cut
+``ols_ctrl``'s nets is coupled by exactly four of them. In
+``build/gds/ols_ctrl.gds`` at cd27ab0, 1,605 overlaps of met3 with met4 and
+1,236 of met2 with met3 touch no via (a KLayout region count of the merged
+layers), that is, crossings of one net's trunk or stub with another net's
+track; which of them give which capacitor has not been traced. Dropping them from the netlist cut
 the fill-ins from 126,358 to 76,812 and the first 3 us of the start-up
 transient from 108 s to 41 s of transient analysis (dropping only those under
 1 fF: 90,616 fill-ins, 50 s). A draft of the ``short`` bench, EN rising into
