@@ -55,8 +55,9 @@ Findings of the first review
        near VSS into gmin or source stepping; so a second operating point
        such as the one at ss_hot would not be sought there (row
        ``case:limit_fully_on_start``). The 25 ohm overload landing on the
-       switched-on block in the ``powerup`` bench of the next issue reaches
-       the limit from fully on in time. ``loop`` is step 3.
+       switched-on block, a case of the ``powerup`` bench of the next issue,
+       is to show in time whether the limit is reached from fully on.
+       ``loop`` is step 3.
    * - 3. Turning off during an inductive short drives VOUT to about
        -I sqrt(L/cdom), -22 V at 20 uH.
      - Overstresses the 1.8 V switch after almost every short.
