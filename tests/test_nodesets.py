@@ -29,7 +29,7 @@ def value_in_ngspice(tmp_path: Path, card: str, state: int, vdd: float, tcorner:
     deck = tmp_path / "card.sp"
     deck.write_text(f"* one card\n.param state={state} vdd={vdd} tcorner={tcorner}\n"
                     f"V1 n 0 {expression}\nR1 n 0 1k\n.control\nop\nprint v(n)\n.endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     match = re.search(r"^v\(n\) = (\S+)$", run.stdout, re.M)
     assert match, run.stdout + run.stderr
     return float(match.group(1))

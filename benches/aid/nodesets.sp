@@ -6,9 +6,10 @@
 .include "@SPICE@/ols_ctrl.spice"
 .include "@SPICE@/ols_limiter.spice"
 .temp @TEMP@
+.param vdd=@VDD@
 
 Xdut vin vout vss en ibias sns ref ols_limiter
-Vin vin 0 @VDD@
+Vin vin 0 {vdd}
 Vss vss 0 0
 Ven en 0 @EN@
 Iibias vin ibias @IBIAS@

@@ -22,15 +22,16 @@ netlist alone.
 from __future__ import annotations
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
-import concurrent.futures
 import subprocess
 import sys
 import tempfile
 
 from . import ctrl, netlist, params
+from .sensecopy import FAULTS
 from .simcost import MeasureError, fill
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -41,11 +42,11 @@ TEMPLATE = ROOT / "benches" / "aid" / "nodesets.sp"
 # iq's open output; "short" and "overload" hold the limit into the locked
 # 0.1 and 25 ohm.
 STATES = {
-    "on": {"@EN@": "@VDD@", "@IBIAS@": "2u", "@LOAD@": "100"},
+    "on": {"@EN@": "{vdd}", "@IBIAS@": "2u", "@LOAD@": "100"},
     "off": {"@EN@": "0", "@IBIAS@": "2u", "@LOAD@": "1e9"},
-    "nobias": {"@EN@": "@VDD@", "@IBIAS@": "0", "@LOAD@": "1e9"},
-    "short": {"@EN@": "@VDD@", "@IBIAS@": "2u", "@LOAD@": "0.1"},
-    "overload": {"@EN@": "@VDD@", "@IBIAS@": "2u", "@LOAD@": "25"},
+    "nobias": {"@EN@": "{vdd}", "@IBIAS@": "0", "@LOAD@": "1e9"},
+    "short": {"@EN@": "{vdd}", "@IBIAS@": "2u", "@LOAD@": "0.1"},
+    "overload": {"@EN@": "{vdd}", "@IBIAS@": "2u", "@LOAD@": "25"},
 }
 # each process at its corner supply; a bench's vdd picks the nearest
 PROCESSES = {"ss": 1.62, "tt": 1.8, "ff": 1.98}
@@ -86,28 +87,32 @@ def parse(text: str, nets: list[str]) -> dict[str, float]:
 
 
 def solve(spice: pathlib.Path, state: str, process: str, temp: int, nets: list[str],
-          work: pathlib.Path) -> dict[str, float]:
-    vdd = f"{PROCESSES[process]:g}"
+          scratch: pathlib.Path) -> dict[str, float]:
+    """One operating point of the schematic, in a run folder of its own."""
     fields = {"@MODELS@": f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice",
-              "@PROCESS@": process, "@TEMP@": str(temp), "@SPICE@": str(spice.resolve())}
-    fields.update({key: value.replace("@VDD@", vdd) for key, value in STATES[state].items()})
-    fields["@VDD@"] = vdd
+              "@PROCESS@": process, "@TEMP@": str(temp), "@VDD@": f"{PROCESSES[process]:g}",
+              "@SPICE@": str(spice.resolve()), **STATES[state]}
     name = f"{state}_{process}_{temp}"
-    deck = work / f"{name}.sp"
-    deck.write_text(fill(TEMPLATE, fields))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=600)
+    work = scratch / name
+    work.mkdir()
+    (work / ".spiceinit").write_text(SPICEINIT)
+    (work / "run.sp").write_text(fill(TEMPLATE, fields))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     log = run.stdout + run.stderr
-    (work / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"\berror\b|simulation\(s\) aborted", log, re.I):
-        raise MeasureError(f"ngspice failed on {name}; see its log in {work}")
+    (work / "run.log").write_text(log)
+    if run.returncode != 0 or FAULTS.search(log):
+        raise MeasureError(f"ngspice failed on {name}; see {work / 'run.log'}")
     return parse(run.stdout, nets)
 
 
 def in_temperature(values: dict[int, float]) -> str:
     """Piecewise linear in tcorner through the values at -40, 27 and 125 C."""
     cold, nominal, hot = (values[temp] for temp in TEMPERATURES)
-    below = (nominal - cold) / (NOMINAL_TEMP - TEMPERATURES[0])
-    above = (hot - nominal) / (TEMPERATURES[-1] - NOMINAL_TEMP)
+    # rounded as printed, and + 0.0 turns a -0.0 from round-off into 0.0, so
+    # that a run again writes the same file
+    below = round((nominal - cold) / (NOMINAL_TEMP - TEMPERATURES[0]), 6) + 0.0
+    above = round((hot - nominal) / (TEMPERATURES[-1] - NOMINAL_TEMP), 6) + 0.0
+    nominal = round(nominal, 4) + 0.0
     return (f"(tcorner < {NOMINAL_TEMP} ? {nominal:.4f}{below:+.6f}*(tcorner-{NOMINAL_TEMP}) : "
             f"{nominal:.4f}{above:+.6f}*(tcorner-{NOMINAL_TEMP}))")
 
@@ -131,10 +136,8 @@ def write(limiter: params.Limiter, spice: pathlib.Path, out: pathlib.Path) -> No
     points = [(state, process, temp) for state in STATES for process in PROCESSES for temp in TEMPERATURES]
     values: dict[str, dict] = {net: {} for net in nets}
     with tempfile.TemporaryDirectory() as scratch:
-        work = pathlib.Path(scratch)
-        (work / ".spiceinit").write_text(SPICEINIT)
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            solved = pool.map(lambda point: solve(spice, *point, nets, work), points)
+            solved = pool.map(lambda point: solve(spice, *point, nets, pathlib.Path(scratch)), points)
             for (state, process, temp), found in zip(points, solved):
                 for net, value in found.items():
                     values[net].setdefault(state, {}).setdefault(process, {})[temp] = value
@@ -157,7 +160,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         write(params.load(arguments.params), pathlib.Path(arguments.spice), pathlib.Path(arguments.out))
-    except (MeasureError, subprocess.TimeoutExpired) as error:
+    except MeasureError as error:
         print(f"nodesets: {error}", file=sys.stderr)
         return 1
     print(f"nodesets: wrote {arguments.out}")
