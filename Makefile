@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets shortplot powerup clean
 
 all: views signoff
 
@@ -59,7 +59,13 @@ sensecopy: $(EXTRACTED) $(PY)
 # generated bench input, committed: Newton's starting points of the benches, from the schematic
 # at three processes and three temperatures; run it after a change to ols_ctrl's nets or sizes
 nodesets: build/spice/ols_ctrl.spice $(PY)
-	$(PY) -m orglimitsizer.nodesets --params $(PARAMS) --spice build/spice --out benches/nodesets.inc
+	$(PY) -m orglimitsizer.nodesets --params $(PARAMS) --spice build/spice --out benches/nodesets.inc \
+		--halves benches/nodesets_halves.inc
+
+# the committed plot of the worst switch-on in doc/design.rst, from the last sign-off run
+shortplot: $(PY)
+	$(PY) -c 'import matplotlib' 2>/dev/null || $(PY) -m pip install --quiet -e '.[plot]'
+	$(PY) -m orglimitsizer.shortplot --spec build/signoff/limiter/spec --out doc/short_worst.png
 
 pending:
 	@echo "signoff/pending (unmet rows and unbuilt parts):"
@@ -121,8 +127,30 @@ turnoff: build/spice/ols_ctrl.spice
 		echo "$$name $$(grep -E '^[a-z0-9_]+ = ' build/turnoff/$$name.log | tr '\n' ' ')"; \
 	done; done
 
-# design aid, not a test: the amplifier's input offset over 16 mismatch seeds of the kit at tt
-OFFSET_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+# the powerup bench on the schematic netlists at every corner, one ngspice process per corner
+# running its 19 cases in sequence; it is not in the sign-off yet (row unbuilt:bench:powerup)
+powerup: build/spice/ols_ctrl.spice
+	@mkdir -p build/powerup
+	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/powerup/.spiceinit
+	@for corner in $(AMPGAIN_CORNERS); do \
+		set -- $$(echo $$corner | tr : ' '); name=$$1; process=$$2; temp=$$3; vdd=$$4; \
+		{ echo "* powerup at $$name on the schematic netlists, written by make powerup"; \
+		  echo ".lib \"$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $$process"; \
+		  echo ".temp $$temp"; echo ".param vdd=$$vdd cdom=100p rhard=0.1"; \
+		  for cell in ols_power ols_ctrl ols_limiter; do echo ".include \"$(CURDIR)/build/spice/$$cell.spice\""; done; \
+		  tail -n +2 benches/powerup.sp; } > build/powerup/$$name.sp; \
+	done
+	@cd build/powerup && for corner in $(AMPGAIN_CORNERS); do name=$${corner%%:*}; \
+		( ngspice -b $$name.sp > $$name.log 2>&1 || echo "powerup: ngspice failed at $$name" >&2 ) & \
+	done; wait
+	@for corner in $(AMPGAIN_CORNERS); do name=$${corner%%:*}; \
+		grep -q '^stalled = ' build/powerup/$$name.log || { echo "powerup: no figures at $$name" >&2; exit 1; }; \
+		echo "$$name $$(grep -E '^[a-z_]+ = ' build/powerup/$$name.log | tr '\n' ' ')"; \
+	done
+
+# design aid, not a test: the amplifier's input offset over 40 mismatch seeds of the kit at tt;
+# three times its sigma is the offset of the turnoff_offset bench
+OFFSET_SEEDS := $(shell seq 1 40)
 offset: build/spice/ols_ctrl.spice
 	@mkdir -p build/offset
 	@printf 'set num_threads=1\n' > build/offset/.spiceinit

@@ -937,8 +937,20 @@ ramp. The amplifier then lets go of GATE, the release current raises it, and
 a 10 um finger of MP (MRM), whose drain a common-gate nfet holds near VSS,
 tells when MP has stopped conducting (under about 0.2 mA), so the hold can
 engage without cutting current. A timer started with the release (a small
-current from the PMOS bias line into a 10 x 10 um plate) engages the hold
-after about 5 us where MP leaks past the replica's threshold.
+current from the PMOS bias line into a plate of 40 x 20 um) engages the hold
+where MP leaks past the replica's threshold. It must outlast the release's
+travel of GATE from VSS: with a plate of 10 x 10 um it ran out about 3.3 us
+after the release, and when EN fell on 90 ohm through 20 uH (20 mA, GATE near
+VSS, so the loop never took the current during the ramp) the hold cut the
+switch from 19.5 mA with GATE still at 0.62 V, and VOUT fell to -0.77 V at tt
+and -0.84 V at ff_cold on the schematic (``turnoff_load`` bench, Switching
+into a short, below). Eight times the plate makes the wait eight times
+longer, about 26 us at tt; the release then takes GATE from 0.42 V to off in
+about 12 us, the current falls at 3.3 to 6.2 mA/us, and the same case reads
+-0.031 V at worst (tt_cold; at ff_hot MP's own leakage of 0.66 mA keeps VOUT
+at +0.05 V) on the schematic. A stack of four sources into two 10 x 10 um
+plates gave the same times, but its extra row moved GATE's exit from
+``ols_ctrl`` 15 um from its pin on ``ols_power``.
 
 The release is armed only if the amplifier drove GATE with EN high since the
 bias last settled. The memory is a 5 x 5 um plate set through a long pfet

@@ -149,7 +149,8 @@ def devices(ctrl: Ctrl) -> list[Device]:
         _fet("MHC", NFET, "hd", "IBIAS", "hc", ctrl.mp_replica_cascode),
         _fet("MHT", PFET, "hd", "pb", "VIN", ctrl.mp_replica_threshold),
 
-        # hold timer, started with the release, for a corner where MP leaks past the replica's threshold
+        # hold timer, started with the release, for a corner where MP leaks past the replica's threshold;
+        # it must outlast the release's travel of GATE from VSS, or it cuts a switch still fully on
         _fet("MTS", PFET, "ht", "pb", "VIN", ctrl.hold_timer_source),
         _fet("MTR", NFET, "ht", "relb", "VSS", ctrl.logic_n),
         _cap("CT", "ht", ctrl.hold_timer_cap),

@@ -16,7 +16,11 @@ fall into gmin stepping at most cold and hot corners. The nodesets only steer
 Newton's first iterations; the benches' figures come from the extracted
 netlist alone.
 
-    python -m orglimitsizer.nodesets --params design/limiter.params.toml --spice build/spice --out benches/nodesets.inc
+    python -m orglimitsizer.nodesets --params design/limiter.params.toml --spice build/spice \
+        --out benches/nodesets.inc --halves benches/nodesets_halves.inc
+
+The second file holds the same values, named for a bench that instantiates
+the extracted ols_power and ols_ctrl apart to break a wire between them.
 """
 
 from __future__ import annotations
@@ -123,15 +127,24 @@ def in_process(values: dict[str, dict[int, float]]) -> str:
             f"{in_temperature(values['tt'])})")
 
 
-def card(net: str, values: dict[str, dict[str, dict[int, float]]]) -> str:
+# How a bench names the nets: the extracted ols_limiter whole as Xdut, where
+# Magic flattens ols_ctrl's nets to xctrl_NET, or the two extracted halves side
+# by side as Xpower and Xctrl with GATE a net of the deck (the benches that
+# break a wire between them).
+WHOLE = ("xdut.gate", "xdut.xctrl_")
+HALVES = ("gate", "xctrl.")
+
+
+def card(net: str, values: dict[str, dict[str, dict[int, float]]], names: tuple[str, str] = WHOLE) -> str:
     """One .nodeset card: state, then process, then temperature."""
     on, *others = (in_process(values[state]) for state in STATES)
-    node = "xdut.gate" if net == "GATE" else f"xdut.xctrl_{net}"
+    node = names[0] if net == "GATE" else f"{names[1]}{net}"
     choice = "".join(f"state == {number} ? {value} : " for number, value in enumerate(others, start=1))
     return f".nodeset v({node})={{{choice}{on}}}"
 
 
-def write(limiter: params.Limiter, spice: pathlib.Path, out: pathlib.Path) -> None:
+def write(limiter: params.Limiter, spice: pathlib.Path, out: pathlib.Path,
+          halves: pathlib.Path | None = None) -> None:
     nets = ["GATE"] + ctrl_nets(limiter)
     points = [(state, process, temp) for state in STATES for process in PROCESSES for temp in TEMPERATURES]
     values: dict[str, dict] = {net: {} for net in nets}
@@ -148,8 +161,10 @@ def write(limiter: params.Limiter, spice: pathlib.Path, out: pathlib.Path) -> No
              "* IBIAS, 3 at the limit into 0.1 ohm, 4 at the limit into 25 ohm) and sets tcorner from",
              "* ngspice's temperature ('alterparam tcorner = $temp', reset).",
              ".param tcorner=27"]
-    lines += [card(net, values[net]) for net in nets]
-    out.write_text("\n".join(lines) + "\n")
+    out.write_text("\n".join(lines + [card(net, values[net]) for net in nets]) + "\n")
+    if halves is not None:
+        lines.insert(1, "* The same values, named for the two extracted halves as Xpower and Xctrl, GATE a net of the deck.")
+        halves.write_text("\n".join(lines + [card(net, values[net], HALVES) for net in nets]) + "\n")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -157,13 +172,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--params", required=True)
     parser.add_argument("--spice", required=True, help="folder of the schematic netlists")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--halves", help="the same cards for the two halves as Xpower and Xctrl")
     arguments = parser.parse_args(argv)
     try:
-        write(params.load(arguments.params), pathlib.Path(arguments.spice), pathlib.Path(arguments.out))
+        write(params.load(arguments.params), pathlib.Path(arguments.spice), pathlib.Path(arguments.out),
+              pathlib.Path(arguments.halves) if arguments.halves else None)
     except MeasureError as error:
         print(f"nodesets: {error}", file=sys.stderr)
         return 1
-    print(f"nodesets: wrote {arguments.out}")
+    print(f"nodesets: wrote {arguments.out}" + (f" and {arguments.halves}" if arguments.halves else ""))
     return 0
 
 

@@ -21,6 +21,12 @@ TAP_GAP = 0.3                # tap strip to the lowest poly
 TAP_ZONE = 1.2               # left end of each row, where the tap's stub runs
 TAP_X = (0.35, 0.85)         # the tap's stub in a row facing up, and in one facing down
 KIND_GAP = 0.6               # n-tap to p-tap where a pfet row backs onto an nfet row
+# A row's tap strip has a licon every 3 um or less and met1 only at its stub:
+# contacted all along on tap, li and met1, the three nfet strips were 1,238 loops
+# of VSS in Magic's network, which signoff reduced to cliques of up to 39 nodes
+# (doc/design.rst, Simulation cost of the whole block). The body currents are
+# leakage, and 1.5 um of tap at most to a licon is under 1 kohm.
+STRIP_LICON_PITCH = 3.0
 CHANNEL_GAP = 0.4            # row edge to the nearest track
 
 # Wiring
@@ -535,9 +541,10 @@ def _draw_row(layout: db.Layout, cell: db.Cell, row: Row, right: float) -> list[
 
     # tap strip the full width, so rows back to back can share it; its stub at the left end
     tap_y = snap(TAP_WIDTH / 2)
-    taps.draw_strip(cell, 0.0, right, tap_y, TAP_WIDTH, "p" if row.kind == ctrl.NFET else "n")
+    x_tap = TAP_X[1 if row.flipped else 0]
+    taps.draw_strip(cell, 0.0, right, tap_y, TAP_WIDTH, "p" if row.kind == ctrl.NFET else "n",
+                    licon_pitch=STRIP_LICON_PITCH, met1_at=[] if row.shares_tap else [x_tap])
     if not row.shares_tap:
-        x_tap = TAP_X[1 if row.flipped else 0]
         rect(cell, "met1", x_tap - 0.16, tap_y - 0.16, x_tap + 0.16, tap_y + 0.16)
         points.append(Point(body, x_tap, snap(tap_y - VIA1 / 2), -1))
 

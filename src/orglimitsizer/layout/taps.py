@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import math
+
 import klayout.db as db
 
 from .. import tech
@@ -82,8 +84,17 @@ def draw_ring(cell: db.Cell, inner: db.DBox, width: float, kind: str) -> dict:
 
 
 def draw_strip(cell: db.Cell, x1: float, x2: float, y: float, width: float, kind: str,
-               implant_margin: float | None = None) -> db.DBox:
-    """A straight tap strip centred on `y`, contacted along its length; returns its met1."""
+               implant_margin: float | None = None, licon_pitch: float | None = None,
+               met1_at: list[float] | None = None) -> db.DBox | None:
+    """A straight tap strip centred on `y`, contacted along its length.
+
+    By default the licons, the mcons and the met1 run the strip's whole length,
+    and its met1 is returned. With `licon_pitch`, the licons stand at most that
+    far apart; with `met1_at`, the met1 is only a pad over one mcon at each of
+    those x, and None is returned. Every licon and mcon becomes nodes of
+    Magic's resistance network, and tap, li and met1 joined all along the strip
+    form a ladder of loops that signoff cannot reduce to a sparse network.
+    """
     implant = {"n": "nsdm", "p": "psdm"}[kind]
     margin = tech.IMPLANT_DIFF if implant_margin is None else implant_margin
     half = width / 2
@@ -91,16 +102,32 @@ def draw_strip(cell: db.Cell, x1: float, x2: float, y: float, width: float, kind
     rect(cell, implant, x1 - margin, y - half - margin, x2 + margin, y + half + margin)
 
     # contacts with the tap's end margin along the strip
-    count, offset = fit(tap.width() - 2 * tech.TAP_LICON_END, LICON, LICON_PITCH - LICON)
+    span = tap.width() - 2 * tech.TAP_LICON_END
+    count, offset = fit(span, LICON, LICON_PITCH - LICON)
     if count < 1:
         raise ValueError("tap strip too short for a contact")
     left = x1 + tech.TAP_LICON_END + offset
     right = left + (count - 1) * LICON_PITCH + LICON
-    for i in range(count):
-        x = left + i * LICON_PITCH
+    if licon_pitch is None:
+        xs = [left + i * LICON_PITCH for i in range(count)]
+    else:
+        if licon_pitch < LICON_PITCH:
+            raise ValueError(f"licon pitch {licon_pitch} um is under the rule's {LICON_PITCH} um")
+        gaps = max(1, math.ceil((right - LICON - left) / licon_pitch - 1e-9)) if count > 1 else 0
+        xs = [snap(left + k * (right - LICON - left) / gaps) for k in range(gaps + 1)] if gaps else [left]
+    for x in xs:
         rect(cell, "licon", x, y - LICON / 2, x + LICON, y + LICON / 2)
     li = rect(cell, "li", left - tech.LI_LICON_END, y - LICON / 2, right + tech.LI_LICON_END, y + LICON / 2)
 
+    if met1_at is not None:
+        above = tech.CUTS["mcon"]["above"]
+        for x in met1_at:
+            if not (li.left <= x - MCON / 2 and x + MCON / 2 <= li.right):
+                raise ValueError(f"met1 pad at x = {x} um is off the strip's li")
+            rect(cell, "mcon", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
+            rect(cell, "met1", x - MCON / 2 - above[1], y - MCON / 2 - above[0],
+                 x + MCON / 2 + above[1], y + MCON / 2 + above[0])
+        return None
     count, offset = fit(li.width(), MCON, MCON_PITCH - MCON)
     low = li.left + offset
     for i in range(count):
