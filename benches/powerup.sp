@@ -33,7 +33,9 @@ Cdom vout vss {cdom}
 Voverload vout overload 0
 Boverload overload vss i={time > toverload ? v(overload) / 25 : 0}
 
-* Gear integration with steps of at most 500 ns (the short bench's check, doc/design.rst)
+* Gear integration with steps of at most 200 ns, as in the short bench; with steps of
+* at most 500 ns the turn-off after a 5 us dropout read -0.80 V at tt_cold (case 13),
+* where with 200 ns it stays above the -0.36 V of the bias loss before it
 .options method=gear
 
 .control
@@ -113,7 +115,7 @@ while k <= 19
   alterparam rl = $&rl
   alterparam ll = $&ll
   reset
-  tran 500n 200u
+  tran 200n 200u
   let il = 1000 * i(lload)
   let ib = 1000 * i(voverload)
   let iout = il + ib

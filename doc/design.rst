@@ -1014,7 +1014,13 @@ release comes up to 33 us and the hold up to 38 us after EN falls, so IBIAS
 must be kept for 40 us, not the 25 us of the plan (row
 ``review:ibias_after_en``). At ff_hot MP still leaks about 0.7 mA with GATE
 at VIN, so the replica never reads it as off, and the hold comes from the
-timer, about 5 us after the release, when 1.2 mA still flowed.
+timer, about 5 us after the release, when 1.2 mA still flowed. With the
+timer eight times longer (``turnoff_load``, Switching into a short, below),
+the same target at b7da7f1 reads the table's figures at the other six
+corners within 0.01 V and 0.4 us, and at ff_hot no hold within its 50 us
+after EN falls; a longer run of the ``short`` deck there put the
+release at 21 us and the hold at 54 us after EN falls, with GATE at VIN from
+the release on.
 
 The same target also runs ``benches/aid/dropout.sp``: the limit holds the
 hard short, IBIAS drops for 5 us, and EN falls 2 us into the dropout. The
@@ -1089,6 +1095,11 @@ gmin stepping from the old partial nodesets, agreed with these within
      - 18.15
      - 2.122
 
+The sign-off run of ``.ci/run`` at b7da7f1, after the tap strips of
+``ols_ctrl`` and the hold timer changed (Switching into a short, below), read
+the same iq, ioff and ron to the digits shown and every limit 0.03 to
+0.05 mA lower (tt into 0.1 ohm 50.60 mA).
+
 The limit spans 49.63 to 51.47 mA, 3.7% of 50 mA end to end and within
 +2.9% and -0.7% of it, against our target of 8% and the specification's 15%.
 The 25 ohm overload, which lands with the switch in triode, reads 0.2 to
@@ -1098,14 +1109,292 @@ The on-resistance is up to 0.10 ohm higher (ss_hot) than that of
 and the transmission gate, holds GATE a few hundred millivolts above VSS.
 
 Mismatch is the weak point. The 40 samples of the stretch row at tt read
-36.5 to 62.9 mA, a sigma of 14.5% of their 51.52 mA mean (run at 90b56ae), and ``make offset`` gives the amplifier an input
-offset of 14 mV sigma over 16 of the kit's mismatch seeds. Most of it comes
+36.5 to 62.9 mA, a sigma of 14.5% of their 51.52 mA mean (run at 90b56ae).
+At b7da7f1 the samples came out otherwise (we did not trace why a layout
+change of ``ols_ctrl`` moved the draws): 39 of them read 31.2 to 64.2 mA
+(17.5% about 50.56 mA), and
+sample 10 fell through to ngspice's transient fallback and printed 1.29 mA,
+which the row's 23.7% counts (row ``case:optran_fallback``). ``make offset``
+gives the amplifier an input offset of 14.98 mV sigma over 40 of the kit's
+mismatch seeds (mean 2.40 mV). Most of it comes
 from the bottom mirror, whose devices work in weak inversion at 3.3 uA
 against a tail of 1.25 uA, so its threshold mismatch reaches the input
 multiplied by about five, and from the fold sources. Wider mirror units and
 longer fold sources cut it to about 1.5 mV, but then gm1 falls and RF must
 grow to about 50 strips, so that sizing is left to the doublet sweep (row
 ``case:amp_offset``).
+
+Switching into a short
+~~~~~~~~~~~~~~~~~~~~~~
+
+Three benches of the sign-off switch the extracted ``ols_limiter``, and
+``make powerup`` runs a fourth on the schematic. They cover findings 1 and 3
+of the first review, cases A and B of the second and finding 8 of the third
+round (``doc/design_review.rst``).
+
+* ``short``: from the EN-low state with the bias present, EN rises at 0.5 us
+  into ``rhard`` through each ``lsc`` of the locked rows, and falls at
+  30.5 us; the run ends at 85 us. It prints ``ipeak_ma`` (up to EN falling),
+  ``isettle_ma`` (the last 2 us before EN falls) and ``overshoot_pct`` only
+  if that current moved less than 1% over the 4 us before, and
+  ``vout_min_v`` (after EN falls) only if the switch is off at the end, GATE
+  within 50 mV of VIN and the current under 2 mA (MP leaks 0.73 mA at ff_hot
+  with its gate at VIN). The windows come from the schematic: the current
+  comes within 1% of the limit 17 to 22 us after EN rises, and the switch is
+  off 16 to 23 us after EN falls at tt and ss_cold and 41 us after at ss_hot.
+* ``turnoff_load``: the switch carries 90 ohm through 20 uH fully on (about
+  20 mA, under the limit) and EN falls at 1 us; the run ends at 80 us. At
+  ss_hot, 55 us after EN fell, GATE was still 0.21 V under VIN, so the window
+  is 79 us. It also prints what the hand check needs (below).
+* ``turnoff_offset``: the ``short`` sequence through 20 uH on the two
+  extracted halves, with 44.9 mV in the SNS wire between them, three times
+  the sigma of the amplifier's input offset over 40 of the kit's mismatch
+  seeds at tt (``make offset``: mean 2.40 mV, sigma 14.98 mV), of the sign
+  that leaves current flowing once IREF has ramped to zero.
+
+All three integrate with gear at steps of at most 200 ns. On the schematic,
+against trapezoidal steps of at most 10 ns, gear read the same peak and
+settled current within 0.02 mA and the lowest VOUT within 0.7% at 5 and
+20 uH at tt, ss_cold and ff_hot; trapezoidal steps follow the undamped
+ringing of 0.2 uH with ``cdom`` at a few microvolts and took 2.7 times the
+iterations, and at steps of at most 500 ns they read -0.30 V against -0.18 V
+at ss_cold and 20 uH. Gear at 500 ns read the short within 0.5% too, but
+saved only 9 to 14% of the iterations, and in ``make powerup`` it read
+-0.80 V at tt_cold for the turn-off after a 5 us dropout, which with 200 ns
+stays above the -0.36 V of the bias loss before it. Every measure carries
+a name of its own and only ``echo`` prints a figure, because signoff reads
+every "name = value" line of the log, a measure's own included: an early
+``turnoff_load`` whose measure was called ``vout_min_v`` had its ss_hot value
+read although the deck found the switch still on.
+
+.. list-table:: short on the extracted ols_limiter, sign-off run of .ci/run at b7da7f1: overshoot (%) and lowest VOUT after EN falls (V) at each lsc (uH)
+   :header-rows: 1
+
+   * - Corner
+     - 0 uH
+     - 0.2 uH
+     - 1 uH
+     - 5 uH
+     - 20 uH
+   * - tt
+     - 0.004, 0.000
+     - 0.004, -0.015
+     - 0.004, -0.021
+     - 0.004, -0.035
+     - 0.002, -0.096
+   * - tt_cold
+     - 0.003, 0.000
+     - 0.003, -0.014
+     - 0.002, -0.019
+     - 0.002, -0.044
+     - 0.001, -0.145
+   * - tt_hot
+     - 0.011, 0.000
+     - 0.011, -0.015
+     - 0.011, -0.022
+     - 0.010, -0.032
+     - 0.006, -0.063
+   * - ss_cold
+     - 0.064, 0.000
+     - 0.067, -0.011
+     - 0.063, -0.017
+     - 0.067, -0.042
+     - 0.062, -0.130
+   * - ss_hot
+     - 0.021, 0.000
+     - 0.021, -0.013
+     - 0.021, -0.021
+     - 0.020, -0.035
+     - 0.014, -0.052
+   * - ff_cold
+     - 0.001, 0.000
+     - 0.001, -0.014
+     - 0.001, -0.019
+     - 0.001, -0.043
+     - 0.000, -0.139
+   * - ff_hot
+     - 0.008, 0.000
+     - 0.008, -0.014
+     - 0.007, -0.020
+     - 0.007, -0.026
+     - 0.003, -0.079
+
+The worst switch-on, the greatest ``overshoot_pct`` of that run, is drawn in
+``short_worst.png`` (``make shortplot``, ``orglimitsizer.shortplot``, from
+the waveform that the bench writes into its run folder):
+
+.. image:: short_worst.png
+
+No case overshoots: the soft start brings the current up to the limit from
+below in 17 to 22 us, and the peak is the settled value within 0.07%
+(ss_cold, 5 uH). The lowest VOUT after EN falls grows with ``lsc`` and is
+worst at 20 uH, -0.145 V at tt_cold, where the ramped turn-off's slope
+across 20 uH and the ringing of what is left with ``cdom`` meet. The falling
+edge of EN kicks GATE down by some 20 mV, and the current rises for about a
+microsecond by 2 to 10% of the limit (9.5% at tt_cold into 0.1 ohm directly,
+read from the waveforms of that run); no row covers this, since the
+overshoot row is taken while the switch turns on.
+
+The hold timer was found by ``turnoff_load``. With the current under the
+loop's reach, the ramp of IREF ends before the amplifier has raised GATE far
+from VSS, and the release starts at about 0.4 V. The timer of the first
+``ols_ctrl`` (10 x 10 um) then engaged the hold 3.3 us later, with 19.5 mA
+still flowing and GATE at 0.62 V, and VOUT fell to -0.77 V (tt) and -0.84 V
+(ff_cold) on the schematic. The plate of 40 x 20 um makes the wait about
+26 us at tt, long enough for the release to turn MP off first (Enable,
+start-up and turn-off, above).
+
+.. list-table:: Turn-off benches, sign-off run of .ci/run at b7da7f1: lowest VOUT (V)
+   :header-rows: 1
+
+   * - Corner
+     - turnoff_load
+     - turnoff_offset
+   * - tt
+     - -0.012
+     - -0.355 (103.5 mA held)
+   * - tt_cold
+     - -0.008
+     - -0.466 (105.6 mA held)
+   * - tt_hot
+     - -0.003
+     - -0.240 (100.5 mA held)
+   * - ss_cold
+     - -0.010
+     - -0.454 (97.9 mA held)
+   * - ss_hot
+     - -0.017
+     - -0.223 (94.9 mA held)
+   * - ff_cold
+     - -0.012
+     - -0.470 (111.5 mA held)
+   * - ff_hot
+     - 0.053
+     - none: not off at the end (106.0 mA held)
+
+Hand check (``tests/test_turnoff_hand.py``, run by ``make handcheck`` after
+the sign-off): at tt the lowest VOUT of ``turnoff_load`` must lie within 0.7
+to 1.3 times R i + L di/dt, with the load current and its slope read where
+VOUT is lowest, and its size within 0.4 to 1.0 times I sqrt(L/cdom), with I
+the inductor current when the hold engages; the 90 ohm damps that ringing
+(zeta 0.1) and the hold takes a few hundred ns to cut it. On the schematic at
+tt: -28.4 mV against -24.2 mV and 46.7 mV.
+
+``turnoff_offset`` fails its row, as the second review's case B expected for
+a large offset. The offset is larger than the 39 mV sense voltage at the
+limit, so the limit itself is about twice the nominal (103.5 mA at tt on the
+extracted halves, 124 mA on the schematic), the loop still regulates after
+the ramp, and the release lets GATE up from a current of tens of mA. The
+cause is the amplifier's offset (row ``case:amp_offset``); the block cannot
+be held to the undershoot row with it, and its mirror sizing is left to the
+doublet sweep.
+
+``make powerup`` runs ``benches/powerup.sp`` on the schematic netlists at the
+seven corners, one ngspice process per corner with its 19 cases in sequence
+(``alterparam``, ``reset``): VIN, IBIAS and EN arriving 15 us apart in each
+of the six orders, into ``rhard`` directly (cases 1 to 6) and through 20 uH
+(7 to 12), leaving 15 us apart in each order, VIN ramping over 10 us; IBIAS
+out for 5, 15 and 40 us while the limit holds ``rhard`` through 20 uH (13 to
+15) and while the switch carries 90 ohm through 20 uH (16 to 18); and a
+25 ohm overload landing 10 us after a 5 us dropout, with 180 ohm before it
+(19). Each case checks that the limit was held before anything left, or that
+the switch regulates at the limit or carries its 90 ohm fully on 40 us after
+the bias returned, and that it is off at the end (finding 8 of the third
+review: a sequence that leaves GATE undriven fails). It is not in the
+sign-off: a case of 200 us on the extracted block would cost 10 to 20
+CPU-minutes, some 4 to 6 CPU-hours per corner (row
+``unbuilt:bench:powerup``).
+
+.. list-table:: make powerup on the schematic netlists of b7da7f1, with the deck as committed here (lowest VOUT in V)
+   :header-rows: 1
+
+   * - Corner
+     - Arrivals: peak over held (%)
+     - Departures, 0 uH
+     - Departures, 20 uH (case)
+     - IBIAS out, held short
+     - IBIAS out, 90 ohm
+     - Overload: peak, at 40 us (mA)
+     - Stalled
+   * - tt
+     - 0.000
+     - 0.000
+     - -0.73 (11)
+     - -0.40
+     - -0.028
+     - 76.3, 50.83
+     - 0
+   * - tt_cold
+     - 0.000
+     - 0.000
+     - -0.81 (11)
+     - -0.36
+     - -0.034
+     - 76.4, 50.35
+     - 0
+   * - tt_hot
+     - 0.000
+     - 0.000
+     - -0.58 (11)
+     - -0.41
+     - -0.009
+     - 76.0, 52.32
+     - 0
+   * - ss_cold
+     - 0.014
+     - 0.000
+     - -0.82 (10)
+     - -0.40
+     - -0.038
+     - 67.5, 48.81
+     - 0
+   * - ss_hot
+     - 0.000
+     - 0.000
+     - -0.58 (10)
+     - -0.45
+     - -0.028
+     - 67.5, 51.51
+     - 0
+   * - ff_cold
+     - 0.000
+     - 0.000
+     - -0.79 (11)
+     - -0.29
+     - -0.025
+     - 84.7, 51.03
+     - 0
+   * - ff_hot
+     - 0.000
+     - 0.000
+     - -0.57 (10)
+     - -0.35
+     - 0.052
+     - 84.2, 52.86
+     - 0
+
+No case stalled, and no arrival overshot. The departures through 20 uH and
+the dropouts into the held short fail the undershoot bound, in three ways,
+each a row of ``signoff/pending``:
+
+* IBIAS leaving while the limit holds the short (cases 7, 12 and 13 to 15)
+  or inside the ramped turn-off (case 9), -0.29 to -0.46 V (row
+  ``case:powerup_ibias_loss``). Within 0.1 us of the bias step the folded
+  cascode's output rises, because its lower side loses its current first,
+  and pulls GATE up through the transmission gate before the bias-present
+  detector opens it 0.3 to 0.4 us later. Holding REF (an RC of about 15 us
+  on IREF's gate) changed nothing; a bias-present pull-up four or eight
+  times stronger opened the gate sooner and gave -0.25 V at tt but still
+  -0.35 to -0.40 V at ss_cold and ss_hot, so neither was kept.
+* VIN leaving first while the short carries the limit (cases 10 and 11),
+  -0.57 to -0.82 V, or inside the ramped turn-off (case 8), down to -0.54 V
+  at ss_hot (row ``case:powerup_vin_first``). Without a supply the switch
+  cannot carry the current down, and the clamp takes it.
+* The 25 ohm overload after a dropout (case 19, row
+  ``case:powerup_overload_reconnect``) lands while the amplifier still waits
+  for the Split & Filter replica, about 18 us after the bias returns, so the
+  switch carries its fully-on current of 67 to 85 mA until it reconnects.
+  40 us after landing the current is in the limit band at every corner.
 
 Simulation cost
 ~~~~~~~~~~~~~~~
@@ -1255,9 +1544,110 @@ factorisation) and 819 s without the coupling capacitors (2,349 time points,
 VOUT after the turn-off, without an amplifier offset, read -0.095 V as
 extracted and -0.112 V without the coupling capacitors, so they are not
 negligible there. At that cost the ``short`` bench alone, five inductances
-at seven corners, would take hours on two cores, so the next issue starts
-with ``ols_ctrl``'s routing (trunks that cross fewer tracks) and with windows
-sized to the events.
+at seven corners, would take hours on two cores, so this issue started with
+``ols_ctrl``'s layout and with windows sized to the events.
+
+What this issue changed in the layout, and what is left (design-aid runs of
+the first 3 us of the start-up transient at tt on the netlists that
+``signoff`` extracted, with HSPICE compatibility, two runs at a time, not
+sign-off runs). Magic's network of ``ols_ctrl`` held 1,238 loops of VSS, all
+in the three p-tap strips of the nfet rows, which were contacted all along on
+tap, li and met1 (a ladder), and signoff's reduction left VSS as cliques of up
+to 39 nodes: 5,339 resistors on 356 nodes. The row strips now have a licon
+every 3 um or less and met1 only at their stub (``taps.draw_strip``), and
+VSS of ``ols_ctrl`` reduces to 878 resistors on 268 nodes (the whole block
+from 14,377 to 9,770). The factorisation per Newton iteration fell only from
+about 0.15 to 0.135 s, because ``ols_ctrl``'s coupling now dominates: with
+the coupling capacitors between nets other than VSS dropped it is 0.024 s,
+with only those of ``ols_power``'s nets dropped 0.083 s, with only those
+touching ``ols_ctrl``'s nets dropped 0.074 s, with the larger half kept
+0.110 s, and with each net's coupling on one node instead of signoff's four
+0.052 s. Of the 1,053 pairs of routed ``ols_ctrl`` nets that cross or run
+beside each other in the router's plan, 1,014 are a met4 trunk over another
+net's met3 track (stubs over tracks 519, neighbouring tracks 168, trunks side
+by side 52, with overlaps); 469 pairs meet nowhere else. So the next lever is
+the placement of ``ols_ctrl``: nets that stay in one channel need no trunk.
+
+With gear steps of at most 200 ns, the ``short`` deck with an earlier window
+of 72 us took 2,667 (0.2 uH) and 2,870 (20 uH) Newton iterations at tt on the
+extracted block, 483 and 506 s with two runs at a time (our own runs before
+the hold timer changed); the sign-off's run times are in the table below.
+
+.. list-table:: Wall time of each ngspice run, sign-off run of .ci/run at b7da7f1 (eight cores, runs sharing them)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - short, 0 / 0.2 / 1 / 5 / 20 uH (s)
+     - 514 / 729 / 633 / 716 / 736
+     - 417 / 564 / 536 / 360 / 370
+     - 220 / 214 / 277 / 270 / 265
+     - 218 / 358 / 393 / 373 / 411
+     - 179 / 220 / 259 / 298 / 261
+     - 252 / 294 / 298 / 264 / 395
+     - 170 / 179 / 196 / 165 / 176
+   * - turnoff_load (s)
+     - 372
+     - 180
+     - 140
+     - 248
+     - 140
+     - 193
+     - 176
+   * - turnoff_offset (s)
+     - 472
+     - 418
+     - 250
+     - 448
+     - 243
+     - 313
+     - 201
+   * - startup (s)
+     - 195
+     - 131
+     - 113
+     - 105
+     - 108
+     - 117
+     - 97
+   * - limit, 0.1 / 25 ohm (s)
+     - 23 / 24
+     - 17 / 36
+     - 22 / 23
+     - 22 / 26
+     - 22 / 25
+     - 24 / 14
+     - 18 / 20
+   * - iq (s)
+     - 23
+     - 25
+     - 23
+     - 22
+     - 29
+     - 23
+     - 21
+   * - ron (s)
+     - 10
+     - 10
+     - 8
+     - 11
+     - 9
+     - 10
+     - 11
+
+The ngspice runs of that sign-off add up to 19,760 run-seconds: ``short``
+12,178, ``limit`` with its 40 mismatch samples 2,684 (sample 10 alone 1,234),
+``turnoff_offset`` 2,346, ``turnoff_load`` 1,449, ``startup`` 867, ``iq`` 166
+and ``ron`` 69. Eight runs shared eight cores, so these are close to CPU
+seconds, and on two cores the spec stage alone would take about 2.7 hours,
+not the 60 minutes of the budget (row ``simcost:limiter_benches``).
+
 
 Rules for the test mux
 ----------------------

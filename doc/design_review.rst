@@ -35,12 +35,12 @@ Findings of the first review
        VIN, GATE is held for at least 5 RF CF after power-up, and the
        ``short`` bench and the sizer's overshoot estimate start from the
        EN-low state.
-     - ``short`` bench, row ``overshoot``, every corner and inductance, in
-       the next issue of step 2. ``ols_ctrl`` keeps its bias and mirror
-       running with EN low and connects the amplifier only once a replica of
-       M2's gate has settled (``doc/design.rst``, Enable, start-up and
-       turn-off). On the schematic, switching into 0.1 ohm through 20 uH
-       peaked at the settled limit at all seven corners.
+     - ``short`` bench, row ``overshoot``, at every corner and every
+       ``lsc`` of the locked row on the extracted block, and the arrivals of
+       ``make powerup`` on the schematic (``doc/design.rst``, Switching into
+       a short). ``ols_ctrl`` keeps its bias and mirror running with EN low
+       and connects the amplifier only once a replica of M2's gate has
+       settled. No case overshoots: 0.067% at most (ss_cold, 5 uH) in the sign-off run of ``.ci/run`` at b7da7f1.
    * - 2. The limit does not act while the switch is in triode: with RS alone
        in MS's source a 25 ohm overload stayed fully on at 70 to 79 mA, and
        the loop had two operating points at ss_hot into 20 ohm.
@@ -65,10 +65,9 @@ Findings of the first review
        then release GATE, plus the clamp diode DCL from VSS to VOUT, which
        ``ols_power`` contains. The second review sharpened the release (case
        B below).
-     - ``short`` bench, row ``turnoff_undershoot``, in the next issue of
-       step 2. ``ols_ctrl`` ramps IREF to zero through its cascode gate; on
-       the schematic the ramped turn-off from the held short through 20 uH
-       reached -0.20 V at worst.
+     - ``short`` bench, row ``turnoff_undershoot``, at every corner and
+       ``lsc`` on the extracted block: -0.145 V at worst (tt_cold, 20 uH) in the sign-off run of ``.ci/run`` at b7da7f1. ``ols_ctrl`` ramps IREF
+       to zero through its cascode gate.
    * - 4. The doublet acts on only half of the amplifier's signal, so a
        product-form model overstated the phase margin at 20 uH by 5 to 10 deg.
      - Risks the phase margin row, the sizer comparison and the
@@ -134,8 +133,10 @@ yet, so the rule each needs is written into the description of the part in
        settled, not from VIN. Without IBIAS only a weak bias-free pull-up acts
        on GATE, and when the bias arrives the strong hold waits until GATE is
        near VIN (rows A1 to A3 below give the reasons).
-     - A ``powerup`` bench with VIN, IBIAS and EN arriving in each order into
-       the hard short. Not built yet: step 2.
+     - ``benches/powerup.sp``, cases 1 to 12, by ``make powerup`` on the
+       schematic at every corner: no arrival overshoots. It is not in the
+       sign-off yet, for its cost on the extracted block (row
+       ``unbuilt:bench:powerup``).
    * - B. Turn-off pulls GATE to VIN while current still flows. After the IREF
        ramp the loop regulates to Vos/RP, 1.3 mA for a 1 mV offset, and
        releasing GATE at once rings VOUT to -1.3 mA sqrt(20 uH/100 pF) =
@@ -146,8 +147,12 @@ yet, so the rule each needs is written into the description of the part in
      - Once the sensed current has fallen below about 4 mA after the ramp,
        GATE is released by a current of at most 1 uA (about 0.3 V/us)
        instead of being switched.
-     - ``short`` bench with a 3-sigma amplifier offset and a turn-off bench
-       with a 90 ohm load through 20 uH. Not built yet: step 2.
+     - ``turnoff_load`` bench (90 ohm through 20 uH), row
+       ``turnoff_load_undershoot``: -0.017 V at worst (ss_hot) in that run; it first found the hold
+       timer cutting the switch at -0.77 V, now eight times longer.
+       ``turnoff_offset`` bench (3-sigma offset in the SNS wire), row
+       ``turnoff_offset_undershoot``: -0.24 to -0.47 V at six corners, and at ff_hot GATE 52 mV under VIN at the end, so no figure, listed in
+       ``signoff/pending`` with the amplifier's offset as its cause.
    * - C. Selecting REF on the test mux during a short shares charge between
        a 10 pF pad at 0 V and CREF: REF falls from VIN - 0.04 V to about
        0.59 V and recovers over about 0.3 us, so GATE is pulled down and the
@@ -184,7 +189,10 @@ fix ``ols_ctrl`` follows.
      - Fails the ``turnoff_undershoot`` row whenever IBIAS falls with EN.
      - Without IBIAS only a bias-free weak pull-up of at most 0.1 uA acts on
        GATE, and IBIAS must stay present for 25 us after EN falls.
-     - ``powerup`` bench, departure orders. Not built yet: step 2.
+     - ``make powerup`` (schematic), departures with IBIAS first and the
+       dropouts into the held short: -0.29 to -0.45 V over the corners,
+       because the amplifier's output rises before the transmission gate
+       opens (row ``case:powerup_ibias_loss``).
    * - A2. The weak pull-up, left on while the bias is present, is a standing
        current into GATE that the amplifier can only absorb by an input offset
        of 1.1 to 4.4 mV, which moves the limit by 3 to 12% over the corners.
@@ -197,8 +205,9 @@ fix ``ols_ctrl`` follows.
      - Fails the ``turnoff_undershoot`` row after any bias dropout.
      - On bias arrival the amplifier's output and the strong hold stay off
        until a comparator shows GATE within a small margin of VIN.
-     - ``powerup`` bench with IBIAS dropouts of 5, 15 and 40 us. Not built
-       yet: step 2.
+     - ``make powerup`` (schematic), cases 13 to 18: no corner engaged the
+       hold on the bias's return; the loss itself fails (row
+       ``case:powerup_ibias_loss``).
    * - B1. Rule B stated a release of about 0.1 V/us for 1 uA; MP's gate
        capacitance near threshold makes it 0.3 V/us. Releasing from 5 mA or
        more fails the row, so "once the loop has settled" must be defined.
@@ -206,7 +215,8 @@ fix ``ols_ctrl`` follows.
        on.
      - The figure is corrected, and the release starts once VIN - SNS is
        below 3 mV (about 4 mA).
-     - ``short`` bench with a 3-sigma offset (step 2).
+     - ``turnoff_offset`` bench, row ``turnoff_offset_undershoot``
+       (pending).
 
 Review of the power half layout
 -------------------------------
@@ -302,9 +312,12 @@ stand-ins of MP without an amplifier. The plan took in the fix before
        drives GATE. With EN high the amplifier is connected once the M2
        replica shows the mirror settled, whatever GATE is doing. The hold
        applies only with EN low.
-     - The ``powerup`` bench (next issue of step 2), whose every case ends
-       with a check that the switch regulates or is off, with a 25 ohm
-       overload after a 5 us dropout. In ``ols_ctrl`` the state logic is
+     - ``benches/powerup.sp`` by ``make powerup`` on the schematic, every
+       corner: every case ends with a check that the switch regulates or is
+       off, and none stalled. The 25 ohm overload after a 5 us dropout lands
+       before the amplifier has reconnected, so the switch carries its
+       fully-on current until then, and is in the limit band 40 us after
+       landing (row ``case:powerup_overload_reconnect``). In ``ols_ctrl`` the state logic is
        static CMOS on the signals ``rdy``, ``conn``, ``rel`` and ``hold``
        (``orglimitsizer.ctrl``).
 
@@ -338,28 +351,32 @@ and the ramp were drawn after it, with the fixes below.
        (MHC) holds near VSS, and the comparison is made on that nfet's
        drain. On the schematic the hold engaged at 0.07 to 0.13 mA at six
        corners (``make turnoff``).
-     - ``short`` bench and the turn-off cases of the ``powerup`` bench (next
-       issue).
+     - ``short`` and ``turnoff_load`` benches on the extracted block, and
+       the departures of ``make powerup`` on the schematic.
    * - 2. At ff_hot MP carries about 0.7 mA with its gate at VIN, so a
        faithful replica never reads under 0.2 mA and the hold never engages.
      - Medium. GATE stays driven by the release and the weak pull-up.
-     - A timer started with the release engages the hold after about 5 us.
-       On the schematic the hold came at ff_hot 4.8 us after the release,
-       at 1.2 mA, and VOUT stayed above -0.11 V (``make turnoff``).
-     - ``short`` bench and the ``powerup`` departures at ff_hot (next
-       issue).
+     - A timer started with the release engages the hold. With the first
+       timer (about 5 us) the hold came at ff_hot 4.8 us after the release,
+       at 1.2 mA, and VOUT stayed above -0.11 V (``make turnoff``); that
+       timer cut a switch still fully on into 90 ohm through 20 uH (-0.77 V),
+       so its plate is now eight times larger (``doc/design.rst``, Enable,
+       start-up and turn-off).
+     - ``short`` and ``turnoff_load`` benches at ff_hot, and the departures
+       of ``make powerup``.
    * - 3. Releasing at IREF 5% with 1 uA left 8 to 14 mA flowing and gave
        -0.33 to -0.39 V with a 3 mV offset.
      - Fails the undershoot row at every corner with a 3-sigma offset.
      - The release current is about 250 nA (MREL). On the schematic,
        without an offset, the turn-off reached -0.07 to -0.20 V.
-     - ``short`` bench with a 3-sigma offset (next issue).
+     - ``turnoff_offset`` bench, row ``turnoff_offset_undershoot``
+       (pending).
    * - 4. A 90 ohm load through 20 uH is not caught by the loop before the
        release, and with 250 nA the hold comes 23 to 32 us after EN falls.
      - Medium. Breaks the 25 us for which IBIAS is promised.
      - Open: IBIAS must be promised for 40 us after EN falls.
      - ``review:ibias_after_en`` in ``signoff/pending``, and the
-       ``turnoff_load`` bench.
+       ``turnoff_load`` bench, row ``turnoff_load_undershoot``.
    * - 5. EN falling inside an IBIAS dropout can start the release from the
        full limit, because the end of the ramp is read on IREF alone (-0.68
        to -1.02 V in the stand-in).
@@ -369,7 +386,9 @@ and the ramp were drawn after it, with the fixes below.
        latch flipped state in our 50 ns-step transients). With EN falling
        2 us into a 5 us dropout, no corner released, and VOUT stayed above
        -0.10 V (``make turnoff``, dropout case).
-     - A ``powerup`` case with EN falling inside a dropout (next issue).
+     - ``make turnoff``, dropout case, on the schematic; the ``powerup``
+       cases end with EN falling after the bias has returned, not inside a
+       dropout, so none covers it yet.
    * - 6. A square-law ramp of IREF's gate spreads 1.9 times over the
        corners.
      - Medium: the slope budget and the IBIAS time cannot both hold.
@@ -381,7 +400,8 @@ and the ramp were drawn after it, with the fixes below.
      - Low.
      - The replica's time constant is 2 RF CF (RFR equal to RF, CFR two
        plates of CF's size).
-     - ``powerup`` bench at 125 C (next issue).
+     - ``make powerup`` at tt_hot, ss_hot and ff_hot (schematic): every
+       arrival held the limit without overshoot.
    * - 8. Reconnecting the discharged ramp capacitor to the bias line pulls
        the line down and resets the settle detector, so a re-enable waits the
        whole settle time. We saw the same on the schematic: the bias line

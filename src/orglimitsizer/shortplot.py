@@ -108,7 +108,7 @@ def main(argv: list[str] | None = None) -> int:
     except PlotError as error:
         print(f"shortplot: {error}", file=sys.stderr)
         return 1
-    title = f"short bench, worst overshoot: {where}, {value:.3g} % (EN rises at 0.5 us, falls at 30.5 us)"
+    title = f"short bench, worst overshoot: {where}, {value:.3g} %\nEN rises at 0.5 us and falls at 30.5 us"
     plot(wave, title, pathlib.Path(arguments.out))
     print(f"shortplot: {where}, overshoot {value:.3g} %, wrote {arguments.out}")
     return 0

@@ -20,16 +20,19 @@ On a fresh machine with the tools below, two commands do everything:
     make test     # every test, then signoff run
 
 `make` creates a virtual environment in `.venv` with the Python packages the
-project imports (pint, klayout, numpy, and pytest for the tests). `make test`
-runs the unit tests, then `signoff run`, then the hand checks that hold the
+project imports (pint, klayout, numpy, pytest for the tests, and matplotlib
+only for `make shortplot`). `make test` runs the unit tests, then
+`signoff run`, then the hand checks that hold the
 figures of that run against our own calculations (`make handcheck`). Our own
 layout check on MP's guard rings runs alone with `make rings`.
 
 The DC benches start Newton's method from `benches/nodesets.inc`, the control
 half's nets as the schematic solves them in each bench's state, process and
-temperature. `make nodesets` writes that file (about two minutes); run it and
-commit the result after any change to `ols_ctrl`'s nets or sizes. A unit test
-fails when the file no longer names exactly the nets of `ols_ctrl`.
+temperature, and `benches/nodesets_halves.inc` the same values for the benches
+that instantiate the two extracted halves apart (`turnoff_offset`). `make
+nodesets` writes both files (about two minutes); run it and commit the result
+after any change to `ols_ctrl`'s nets or sizes. A unit test fails when either
+file no longer names exactly the nets of `ols_ctrl`.
 
 Three design aids work on the extraction with wire resistance. Each extracts
 `ols_power` with `signoff extract` first (`make extract`), and none is a test:
@@ -42,13 +45,19 @@ Three design aids work on the extraction with wire resistance. Each extracts
 `python -m orglimitsizer.sensecopy --corner tt --breakdown` also prints the
 drops along MS's path and the MP segments' paths at that operating point.
 
-Two more work on the schematic netlists of `build/spice`, one ngspice run per
+More work on the schematic netlists of `build/spice`, one ngspice run per
 corner, and are not tests either:
 
     make ampgain    # open-loop gain, offset and bias currents of ols_ctrl, and gm1 RF
     make turnoff    # enable into the hard short through 20 uH, then the ramped turn-off,
                     # and EN falling inside an IBIAS dropout
-    make offset     # the amplifier's input offset over 16 mismatch seeds of the kit at tt
+    make offset     # the amplifier's input offset over 40 mismatch seeds of the kit at tt
+    make powerup    # the powerup bench: VIN, IBIAS and EN arriving and leaving in every
+                    # order, IBIAS dropouts and an overload after one, 19 cases per corner
+                    # (not in the sign-off yet, for its cost on the extracted block)
+
+`make shortplot` draws the worst switch-on of the last sign-off run into
+`doc/short_worst.png` (it installs matplotlib into `.venv` if it is missing).
 
 ## Tools
 
