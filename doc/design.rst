@@ -1278,16 +1278,17 @@ to 1.3 times R i + L di/dt, with the load current and its slope read where
 VOUT is lowest, and its size within 0.4 to 1.0 times I sqrt(L/cdom), with I
 the inductor current when the hold engages; the 90 ohm damps that ringing
 (zeta 0.1) and the hold takes a few hundred ns to cut it. On the schematic at
-tt: -28.4 mV against -24.2 mV and 46.7 mV.
+tt it read -28.4 mV against -24.2 mV and 46.7 mV, and on the extracted block
+in the sign-off run at b7da7f1 -11.7 mV against -10.1 mV and 19.7 mV (4.6 uA
+and -0.53 mA/us where VOUT is lowest, 0.044 mA when the hold engaged).
 
 ``turnoff_offset`` fails its row, as the second review's case B expected for
 a large offset. The offset is larger than the 39 mV sense voltage at the
 limit, so the limit itself is about twice the nominal (103.5 mA at tt on the
-extracted halves, 124 mA on the schematic), the loop still regulates after
-the ramp, and the release lets GATE up from a current of tens of mA. The
-cause is the amplifier's offset (row ``case:amp_offset``); the block cannot
-be held to the undershoot row with it, and its mirror sizing is left to the
-doublet sweep.
+extracted halves, 124 mA on the schematic), and with IREF ramped to zero the
+loop still sees a current to hold. We did not look further into its
+waveforms. The cause is the amplifier's offset (row ``case:amp_offset``),
+and its mirror sizing is left to the doublet sweep.
 
 ``make powerup`` runs ``benches/powerup.sp`` on the schematic netlists at the
 seven corners, one ngspice process per corner with its 19 cases in sequence
@@ -1305,7 +1306,7 @@ sign-off: a case of 200 us on the extracted block would cost 10 to 20
 CPU-minutes, some 4 to 6 CPU-hours per corner (row
 ``unbuilt:bench:powerup``).
 
-.. list-table:: make powerup on the schematic netlists of b7da7f1, with the deck as committed here (lowest VOUT in V)
+.. list-table:: make powerup on the schematic netlists of b7da7f1 with the deck of 1642ab1 (lowest VOUT in V)
    :header-rows: 1
 
    * - Corner
@@ -1379,10 +1380,12 @@ each a row of ``signoff/pending``:
 
 * IBIAS leaving while the limit holds the short (cases 7, 12 and 13 to 15)
   or inside the ramped turn-off (case 9), -0.29 to -0.46 V (row
-  ``case:powerup_ibias_loss``). Within 0.1 us of the bias step the folded
-  cascode's output rises, because its lower side loses its current first,
-  and pulls GATE up through the transmission gate before the bias-present
-  detector opens it 0.3 to 0.4 us later. Holding REF (an RC of about 15 us
+  ``case:powerup_ibias_loss``). Within 0.1 us of the bias step the
+  amplifier's output rises and pulls GATE up through the transmission gate,
+  which the bias-present detector opens only 0.3 to 0.4 us later (case 13
+  at tt: GATE from 0.924 to 0.986 V in 0.3 us, the current from 50.7 to
+  46.7 mA). Which side of the folded cascode loses its current first was
+  not traced. Holding REF (an RC of about 15 us
   on IREF's gate) changed nothing; a bias-present pull-up four or eight
   times stronger opened the gate sooner and gave -0.25 V at tt but still
   -0.35 to -0.40 V at ss_cold and ss_hot, so neither was kept.
@@ -1522,8 +1525,8 @@ nodesets and took 124 to 388 s each, the largest share of the run. The
 faults stage took 258 s for both faults; ``sense_width_doubled`` rebuilt the
 views and ran the 14 ``limit`` runs, which read 29.87 to 30.77 mA, all 14
 outside the band.
-Row ``simcost:limiter_benches`` stays open until the transient benches of the
-next issue fit the same 60 minutes.
+Row ``simcost:limiter_benches`` stays open until every bench fits the same
+60 minutes.
 
 Where the transient cost comes from, for the next issue (design-aid runs at
 tt on the netlist that ``signoff sim`` extracted at c92f22c, with HSPICE
