@@ -1384,8 +1384,11 @@ each a row of ``signoff/pending``:
   amplifier's output rises and pulls GATE up through the transmission gate,
   which the bias-present detector opens only 0.3 to 0.4 us later (case 13
   at tt: GATE from 0.924 to 0.986 V in 0.3 us, the current from 50.7 to
-  46.7 mA). Which side of the folded cascode loses its current first was
-  not traced. Holding REF (an RC of about 15 us
+  46.7 mA). The Split & Filter mirror does it. CF holds M2's gate, so M2
+  keeps its 6/7 of the mirror's current while the fold current falls with
+  the tail, M1 alone gives way, and its gate collapses with M3's: in our own
+  run of case 13 at tt, M3 fell from 3.3 to 0.03 uA within 0.1 us while the
+  PMOS cascode still fed 1.8 uA into the output. Holding REF (an RC of about 15 us
   on IREF's gate) changed nothing; a bias-present pull-up four or eight
   times stronger opened the gate sooner and gave -0.25 V at tt but still
   -0.35 to -0.40 V at ss_cold and ss_hot, so neither was kept.

@@ -192,7 +192,8 @@ fix ``ols_ctrl`` follows.
      - ``make powerup`` (schematic), departures with IBIAS first and the
        dropouts into the held short: -0.29 to -0.45 V over the corners,
        because the amplifier's output rises before the transmission gate
-       opens (row ``case:powerup_ibias_loss``).
+       opens, as the Split & Filter mirror's output collapses first (row
+       ``case:powerup_ibias_loss``).
    * - A2. The weak pull-up, left on while the bias is present, is a standing
        current into GATE that the amplifier can only absorb by an input offset
        of 1.1 to 4.4 mV, which moves the limit by 3 to 12% over the corners.
