@@ -27,6 +27,15 @@ def _um(value) -> str:
     return f"{value.to('um').magnitude:g}"
 
 
+def units(count: int) -> str:
+    """Instance multiplier of a kit device.
+
+    The kit draws one mismatch sample per instance and divides it by the square
+    root of its own mult, not of m, so mult goes beside every m.
+    """
+    return f"m={count} mult={count}"
+
+
 def _chain(prefix: str, start: str, end: str, units: int, size: str) -> list[str]:
     nodes = [start] + [f"{prefix.lower()}_{i}" for i in range(1, units)] + [end]
     return [f"X{prefix}{i} {nodes[i]} {nodes[i + 1]} {RESISTOR} {size}" for i in range(units)]
@@ -49,18 +58,18 @@ def power_lines(power: Power) -> list[str]:
 
     # spans: two RP units feeding their own fingers
     for node in segment_names(power):
-        lines += [f"XMP_{node} VOUT GATE {node} VIN {PFET} {gate} m={SPAN_FINGERS}",
-                  f"XRP_{node} VIN {node} {RESISTOR} {unit} m={SPAN_UNITS}"]
+        lines += [f"XMP_{node} VOUT GATE {node} VIN {PFET} {gate} {units(SPAN_FINGERS)}",
+                  f"XRP_{node} VIN {node} {RESISTOR} {unit} {units(SPAN_UNITS)}"]
 
     # sense span: MS with RS, and the six fingers beside MS held off with source on drain
     dummies = SPAN_FINGERS - power.ms_fingers
-    lines += [f"XMS VOUT GATE SNS VIN {PFET} {gate} m={power.ms_fingers}",
-              f"XMD VOUT GATE VOUT VIN {PFET} {gate} m={dummies}"]
+    lines += [f"XMS VOUT GATE SNS VIN {PFET} {gate} {units(power.ms_fingers)}",
+              f"XMD VOUT GATE VOUT VIN {PFET} {gate} {units(dummies)}"]
     lines += _chain("RS", "VIN", "SNS", power.rs_series, unit)
     lines += _chain("RREF", "VIN", "REF", power.rref_series, unit)
     lines += [
-        f"XCREF REF VIN {MIM} w={_um(power.cref.width)} l={_um(power.cref.length)} m={power.cref.count}",
-        f"XDCL VSS VOUT {DIODE} area={area:g} perim={perimeter:g} m={clamp.fingers}",
+        f"XCREF REF VIN {MIM} w={_um(power.cref.width)} l={_um(power.cref.length)} {units(power.cref.count)}",
+        f"XDCL VSS VOUT {DIODE} area={area:g} perim={perimeter:g} {units(clamp.fingers)}",
         ".ends ols_power",
     ]
     return lines
@@ -70,9 +79,9 @@ def device_lines(device: ctrl.Device) -> list[str]:
     size = f"w={device.width:g} l={device.length:g}"
     if device.kind in (ctrl.NFET, ctrl.PFET):
         model = NFET if device.kind == ctrl.NFET else PFET
-        return [f"X{device.name} {' '.join(device.nets)} {model} {size} m={device.fingers}"]
+        return [f"X{device.name} {' '.join(device.nets)} {model} {size} {units(device.fingers)}"]
     if device.kind == ctrl.MIM:
-        return [f"X{device.name} {' '.join(device.nets)} {MIM} {size} m={device.fingers}"]
+        return [f"X{device.name} {' '.join(device.nets)} {MIM} {size} {units(device.fingers)}"]
     if device.width != RHIGH_WIDTH:
         raise ValueError(f"{device.name}: res_high_po strip of {device.width} um; the netlist knows only "
                          f"the {RHIGH_WIDTH} um one")
