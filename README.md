@@ -26,13 +26,15 @@ only for `make shortplot`). `make test` runs the unit tests, then
 figures of that run against our own calculations (`make handcheck`). Our own
 layout check on MP's guard rings runs alone with `make rings`.
 
-The DC benches start Newton's method from `benches/nodesets.inc`, the control
-half's nets as the schematic solves them in each bench's state, process and
-temperature, and `benches/nodesets_halves.inc` the same values for the benches
-that instantiate the two extracted halves apart (`turnoff_offset`). `make
-nodesets` writes both files (about two minutes); run it and commit the result
-after any change to `ols_ctrl`'s nets or sizes. A unit test fails when either
-file no longer names exactly the nets of `ols_ctrl`.
+The DC benches start Newton's method from `benches/nodesets.inc`, GATE, the
+block's inputs IBIAS, REF and SNS and the control half's nets as the schematic
+solves them in each bench's state, process and temperature, and
+`benches/nodesets_halves.inc` the same values for the benches that instantiate
+the two extracted halves apart (`turnoff_offset`). `make nodesets` writes both
+files (about a minute and a half with two ngspice runs at a time); run it and
+commit the result after any change to `ols_ctrl`'s nets or sizes. A unit test
+fails when either file no longer names exactly GATE, the inputs and the nets
+of `ols_ctrl`.
 
 Three design aids work on the extraction with wire resistance. Each extracts
 `ols_power` with `signoff extract` first (`make extract`), and none is a test:
