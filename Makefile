@@ -148,20 +148,11 @@ powerup: build/spice/ols_ctrl.spice
 		echo "$$name $$(grep -E '^[a-z_]+ = ' build/powerup/$$name.log | tr '\n' ' ')"; \
 	done
 
-# design aid, not a test: the amplifier's input offset over 40 mismatch seeds of the kit at tt;
-# three times its sigma is the offset of the turnoff_offset bench
-OFFSET_SEEDS := $(shell seq 1 40)
-offset: build/spice/ols_ctrl.spice
-	@mkdir -p build/offset
-	@printf 'set num_threads=1\n' > build/offset/.spiceinit
-	@for seed in $(OFFSET_SEEDS); do \
-		sed -e "s|@MODELS@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@PROCESS@|tt_mm\n.option seed=$$seed|" \
-			-e "s|@SPICE@|$(CURDIR)/build/spice|" -e "s|@TEMP@|27|" -e "s|@VDD@|1.8|g" \
-			-e "s|@STRIP@|$$(sed -n 's/^rf = .*length = "\([0-9.]*\) um".*/\1/p' $(PARAMS))|" \
-			benches/aid/ampgain.sp > build/offset/seed$$seed.sp; \
-	done
-	@cd build/offset && for seed in $(OFFSET_SEEDS); do ( ngspice -b seed$$seed.sp > seed$$seed.log 2>&1 ) & done; wait
-	@for seed in $(OFFSET_SEEDS); do \
-		grep -h '^offset_mv = ' build/offset/seed$$seed.log || { echo "offset: no offset for seed $$seed" >&2; exit 1; }; \
-	done | awk '{ n++; sum += $$3; squares += $$3 * $$3 } END { mean = sum / n; \
-		printf "offset over %d seeds: mean %.2f mV, sigma %.2f mV\n", n, mean, sqrt((squares - n * mean * mean) / (n - 1)) }'
+# generated record, committed: the amplifier's input offset over 40 mismatch seeds of the kit at tt
+# on the schematic, and the limit's slope against an offset in the SNS wire on the halves as signoff
+# extracts them; make handcheck holds it against the sign-off's mismatch samples, and three times its
+# sigma is the offset of the turnoff_offset bench
+offset: build/spice/ols_ctrl.spice build/gds/ols_ctrl.gds $(PY)
+	signoff extract $(CONFIG) ols_power ols_ctrl -j 2 --out build/extract_halves --to build/extracted
+	$(PY) -m orglimitsizer.offset --params $(PARAMS) --spice build/spice --power build/extracted/ols_power.spice \
+		--ctrl build/extracted/ols_ctrl.spice --out build/offset --record design/offset.toml
