@@ -5,10 +5,10 @@
 * the sensed current for less than it is. That is the sign that leaves current
 * flowing once IREF has ramped to zero (second review, case B). The offset is
 * three times the sigma of the amplifier's input offset over 40 mismatch seeds
-* of the kit at tt (make offset: 14.98 mV, so 44.9 mV).
+* of the kit at tt (make offset: 6.78 mV, so 20.3 mV).
 Xpower vin vout vss gate sns ref ols_power
 Xctrl vin vss en ibias gate sns_amp ref ols_ctrl
-Voff sns_amp sns 44.9m
+Voff sns_amp sns 20.3m
 Vin vin 0 {vdd}
 Vss vss 0 0
 Iibias vin ibias 2u
