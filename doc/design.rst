@@ -1109,20 +1109,119 @@ The on-resistance is up to 0.10 ohm higher (ss_hot) than that of
 and the transmission gate, holds GATE a few hundred millivolts above VSS.
 
 Mismatch is the weak point. The 40 samples of the stretch row at tt read
-36.5 to 62.9 mA, a sigma of 14.5% of their 51.52 mA mean (run at 90b56ae).
-At b7da7f1 the samples came out otherwise (we did not trace why a layout
-change of ``ols_ctrl`` moved the draws): 39 of them read 31.2 to 64.2 mA
-(17.5% about 50.56 mA), and
-sample 10 fell through to ngspice's transient fallback and printed 1.29 mA,
-which the row's 23.7% counts (row ``case:optran_fallback``). ``make offset``
-gives the amplifier an input offset of 14.98 mV sigma over 40 of the kit's
-mismatch seeds (mean 2.40 mV). Most of it comes
+31.20 to 64.27 mA, a sigma of 17.4% of their 50.43 mA mean (``signoff sim
+signoff/limiter.toml limit --corner tt --samples 40 -j 2`` at 5c45b5b, every
+sample solved by Newton's method, Simulation cost below). At 90b56ae the same
+row read 14.5%, and at b7da7f1 17.5% without sample 10, which fell through
+to ngspice's transient fallback and printed 1.29 mA. We did not trace why a
+layout change of ``ols_ctrl`` moved the draws. Nearly all of the spread is
+the amplifier's input offset (Amplifier offset, below), and most of that comes
 from the bottom mirror, whose devices work in weak inversion at 3.3 uA
 against a tail of 1.25 uA, so its threshold mismatch reaches the input
 multiplied by about five, and from the fold sources. Wider mirror units and
 longer fold sources cut it to about 1.5 mV, but then gm1 falls and RF must
 grow to about 50 strips, so that sizing is left to the doublet sweep (row
 ``case:amp_offset``).
+
+Amplifier offset
+~~~~~~~~~~~~~~~~
+
+The kit draws one mismatch sample per device instance and divides it by the
+square root of the instance's ``mult``, not of ``m``. A device of seven units
+written with ``m = 7`` alone therefore gets one draw for all seven, and its
+spread is that of a single unit. The netlist writer writes ``mult`` beside
+every ``m`` on a kit device (``netlist.units``), so each unit counts.
+``tests/test_mismatch_draws.py`` holds this in one ngspice run of the kit's
+tt_mm section with seed 1: 40 seven-unit nfet diodes of 4/1 um at 0.47 uA
+per unit, written as the netlist writer writes them, against 280 single
+units in the same run. One unit spreads by 1.733 mV, so the seven-unit
+diodes should read 0.655 mV, and they read 0.774 mV (1.18 times, inside the
+test's 25%). The same diodes with ``m = 7`` alone read 1.452 mV (2.2 times),
+so the old netlist would fail the test. The run takes about 5 s.
+
+``make offset`` (``orglimitsizer.offset``) runs ``benches/aid/ampgain.sp`` on
+the schematic of ``ols_ctrl`` at tt for seeds 1 to 40 of the kit's tt_mm
+section, two runs at a time, and writes the committed record
+``design/offset.toml``. At 1a6b973 it read a mean of 1.57 mV and a sigma of
+6.78 mV, against 14.98 mV before ``mult`` was written. The same target
+measures the limit's slope against an offset source in the SNS wire, on the
+two halves as ``signoff extract`` gives them (wire resistance in both) with
+the offset deck ``benches/aid/offsetslope.sp``.
+
+.. list-table:: Limit into 0.1 ohm at tt on the extracted halves against an offset in the SNS wire (make offset at 1a6b973)
+   :header-rows: 1
+
+   * - Offset (mV)
+     - -2
+     - 0
+     - +2
+   * - Limit (mA)
+     - 48.211
+     - 50.563
+     - 52.917
+
+That is 1.176 mA per mV. The limit follows the sense voltage VIN - REF
+(43.61 mV), so the hand value is 50.563/43.61 = 1.159 mA per mV, and the
+``turnoff_offset`` runs below, which settle at 74.42 mA at tt with 20.3 mV,
+give (74.42 - 50.56)/20.3 = 1.175 mA per mV. A unit test holds the record's
+slope within 10% of the hand value.
+
+To hold the schematic's figure against the extracted block, we take the
+sigma of the 40 samples of the stretch row, remove the plan's other two
+mismatch shares in quadrature (MS against MP 2.2%, mirror and resistors 1%)
+and divide by the slope. With the samples above, 17.4% becomes 17.2%, or
+8.68 mA, which is 7.38 mV at the amplifier's input against 6.78 mV by
+``make offset`` (1.09 times). ``tests/test_offset_hand.py`` does this after
+every sign-off (``make handcheck``) and accepts 0.65 to 1.55 times, so a
+factor of 2 either way fails, as the old 14.98 mV would (0.49 times).
+
+``turnoff_offset`` takes three times the corrected sigma, 20.3 mV. At 5c45b5b
+we ran it at every corner on the two halves, ``ols_power`` with wire
+resistance and ``ols_ctrl`` extracted with capacitance only (the sign-off's
+configuration with ``parasitics = "c"`` on ``ols_ctrl``, ``signoff sim
+build/halves.toml turnoff_offset -j 2``).
+
+.. list-table:: turnoff_offset with 20.3 mV in the SNS wire, halves with ols_ctrl at capacitance only (our run at 5c45b5b)
+   :header-rows: 1
+
+   * - Corner
+     - Held (mA)
+     - Lowest VOUT (V)
+     - Run (s)
+   * - tt
+     - 74.42
+     - -0.246
+     - 59
+   * - tt_cold
+     - 75.26
+     - -0.332
+     - 58
+   * - tt_hot
+     - 73.29
+     - -0.158
+     - 40
+   * - ss_cold
+     - 71.03
+     - -0.324
+     - 53
+   * - ss_hot
+     - 70.58
+     - -0.150
+     - 30
+   * - ff_cold
+     - 78.21
+     - -0.319
+     - 47
+   * - ff_hot
+     - 76.03
+     - -0.170
+     - 20
+
+Every corner now ends with the switch off (at ff_hot GATE 46 mV under VIN
+and 1.23 mA of MP's leakage, inside the bench's 50 mV and 2 mA), but the
+three cold corners still fall below -0.3 V, by up to 32 mV (row
+``limiter:spec:turnoff_offset_undershoot``). The run times are the wall time
+of each ngspice run with two at a time on a busy machine.
 
 Switching into a short
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1147,10 +1246,11 @@ round (``doc/design_review.rst``).
   ss_hot, 55 us after EN fell, GATE was still 0.21 V under VIN, so the window
   is 79 us. It also prints what the hand check needs (below).
 * ``turnoff_offset``: the ``short`` sequence through 20 uH on the two
-  extracted halves, with 44.9 mV in the SNS wire between them, three times
-  the sigma of the amplifier's input offset over 40 of the kit's mismatch
-  seeds at tt (``make offset``: mean 2.40 mV, sigma 14.98 mV), of the sign
-  that leaves current flowing once IREF has ramped to zero.
+  extracted halves, with an offset source in the SNS wire between them of
+  the sign that leaves current flowing once IREF has ramped to zero. It was
+  44.9 mV, three times the 14.98 mV that ``make offset`` read while the
+  schematic drew one mismatch sample for a whole multi-unit device, and is
+  now 20.3 mV (Amplifier offset, above).
 
 All three integrate with gear at steps of at most 200 ns. On the schematic,
 against trapezoidal steps of at most 10 ns, gear read the same peak and
@@ -1244,7 +1344,7 @@ still flowing and GATE at 0.62 V, and VOUT fell to -0.77 V (tt) and -0.84 V
 26 us at tt, long enough for the release to turn MP off first (Enable,
 start-up and turn-off, above).
 
-.. list-table:: Turn-off benches, sign-off run of .ci/run at b7da7f1: lowest VOUT (V)
+.. list-table:: Turn-off benches, sign-off run of .ci/run at b7da7f1, turnoff_offset still with 44.9 mV: lowest VOUT (V)
    :header-rows: 1
 
    * - Corner
@@ -1282,13 +1382,14 @@ tt it read -28.4 mV against -24.2 mV and 46.7 mV, and on the extracted block
 in the sign-off run at b7da7f1 -11.7 mV against -10.1 mV and 19.7 mV (4.6 uA
 and -0.53 mA/us where VOUT is lowest, 0.044 mA when the hold engaged).
 
-``turnoff_offset`` fails its row, as the second review's case B expected for
-a large offset. The offset is larger than the 39 mV sense voltage at the
-limit, so the limit itself is about twice the nominal (103.5 mA at tt on the
+With 44.9 mV, more than the 39 mV sense voltage at the limit,
+``turnoff_offset`` held about twice the nominal limit (103.5 mA at tt on the
 extracted halves, 124 mA on the schematic), and with IREF ramped to zero the
-loop still sees a current to hold. We did not look further into its
-waveforms. The cause is the amplifier's offset (row ``case:amp_offset``),
-and its mirror sizing is left to the doublet sweep.
+loop still saw a current to hold. With the corrected 20.3 mV it holds 71 to
+78 mA, the switch is off at the end at every corner, and the cold corners
+still miss the row by up to 32 mV (Amplifier offset, above). We did not look
+further into its waveforms. The cause is the amplifier's offset (row
+``case:amp_offset``), and its mirror sizing is left to the doublet sweep.
 
 ``make powerup`` runs ``benches/powerup.sp`` on the schematic netlists at the
 seven corners, one ngspice process per corner with its 19 cases in sequence
@@ -1408,7 +1509,7 @@ Simulation cost
 The extracted ``ols_limiter`` holds 14,371 resistors, 7,044 capacitors and
 1,024 devices on 7,159 equations (one ``signoff sim`` extraction at c92f22c,
 read by ngspice 45). ``signoff`` runs ngspice in HSPICE compatibility: every
-run log reads "Compatibility modes selected: hs a". Three things we found on
+run log reads "Compatibility modes selected: hs a". Four things we found on
 this netlist decide how the DC benches are written.
 
 * **Starting points.** From ngspice's own start, or from the 35 hand-picked
@@ -1429,7 +1530,16 @@ this netlist decide how the DC benches are written.
   Nodesets from 27 C alone still fell into gmin stepping at most cold and hot
   corners of the schematic: the 27 C value of any one of the bias nodes
   ``b0``, ``nc`` and ``m1``, each off by at most 52 mV at -40 C, was enough
-  to send Newton there.
+  to send Newton there. Until 5fb42f9 the cards left out the block's inputs,
+  and 12 of the 40 mismatch samples of the stretch row fell into gmin
+  stepping. Sample 15, whose limit (50.40 mA) is close to the nominal, shows
+  it is not the offset: Newton failed from the nominal cards, with GATE and
+  the amplifier's output set to the sample's own solution, and with GATE
+  held by a bench source, and converged once IBIAS alone had a card. IBIAS
+  is the gate of the bias diode, so every current of the amplifier follows
+  it. The cards now cover IBIAS, REF and SNS as well (not VOUT, which
+  follows each bench's load), and every sample and every nominal run solves
+  by Newton alone.
 * **No sweeps.** Under HSPICE compatibility a ``dc`` sweep of the load from
   the fully-on state into the limit fell into gmin stepping at every point
   past the bend into the limit, even in 0.5 ohm steps, while the same sweep
@@ -1438,7 +1548,17 @@ this netlist decide how the DC benches are written.
   at the limit state) fell into gmin or source stepping in 10 of the 14
   schematic cases. The ``limit`` bench therefore starts from the schematic's limit
   state at the corner, not from the fully-on state that the issue asked for
-  (row ``case:limit_fully_on_start``).
+  (row ``case:limit_fully_on_start``). The reason is that in HSPICE
+  compatibility ngspice runs the whole operating-point procedure at every
+  sweep point, from the devices' own first guesses, instead of starting from
+  the point before. A second ``op`` does the same in either mode. We showed
+  both on a latch of two inverters held through 1 ohm and then released: two
+  ``op`` runs, or a ``dc`` sweep of the hold resistor under HSPICE
+  compatibility, end at the midpoint (0.714 V on both nodes), while the
+  sweep without it keeps the latch where the hold put it. So a bench cannot
+  solve with the loop held and then release it by a second analysis in the
+  same run; new nodesets and a ``reset`` would be needed, which we did not
+  try, since the cards on the inputs were enough.
 * **Solver.** KLU (``.options klu``) takes about 15 ms per Newton iteration
   on this netlist against about 0.3 s, but on the extracted ``ols_power`` alone with
   GATE held at 0.8 V it failed Newton, gmin and source stepping, where ngspice's
@@ -1446,13 +1566,27 @@ this netlist decide how the DC benches are written.
   block read 50.80 mA at tt_cold against 50.42 mA with the default. The
   benches keep the default solver.
 
-One risk stays open. When Newton, gmin and source stepping all fail, ngspice
-45 falls back to a transient from zero with the sources at full value
-("Transient op started", 10 us by default) and reports success. A forced
-1 ns such run on the extracted block gave 42.94 mA, which is not a settled
-limit, and whether 10 us settles the block's enable sequence is not shown; a
-bench would print the result as a figure. No bench detects
-that fallback yet (row ``case:optran_fallback``).
+* **Newton alone.** When Newton, gmin and source stepping all fail, ngspice
+  45 falls back to a transient from zero with the sources at full value
+  ("Transient op started", 10 us by default) and reports success. A forced
+  1 ns such run on the extracted block gave 42.94 mA, and in the sign-off run
+  at b7da7f1 a mismatch sample took that way and printed 1.29 mA. The
+  ``limit``, ``iq`` and ``ron`` benches now turn off all three ways round
+  Newton's method, so a point that Newton cannot solve from its cards stops
+  the run with "Error: The operating point could not be simulated
+  successfully" and "op simulation(s) aborted", which signoff takes as a void
+  run. ``.options gminsteps=0 srcsteps=0`` turns off the stepping, and the
+  control command ``optran 1 0 0 0 1u 0`` (Newton on, no stepping, a
+  transient step of 0) turns off the fallback. ``.options optran=0`` and
+  ``.options optran 0 0 0 0 1u 0`` are accepted without a word and change
+  nothing, and after ``reset`` the optran command's first three fields are
+  lost while its choice of no fallback stays, so the benches carry both
+  lines. We showed each on a deck with no operating point (a current source
+  into a capacitor): by default ngspice went through gmin and source stepping
+  to the fallback and printed 10 V on the capacitor; with the two options,
+  straight to the fallback; with both lines, before and after ``reset``, it
+  stopped. ``tests/test_newton_only.py`` runs that deck with the lines it
+  finds in each of the three benches.
 
 With the nodesets, every DC bench of the seven corners converged directly on
 the extracted block (our own runs of each bench on the deck header and the
@@ -1462,6 +1596,45 @@ eight at a time on this machine): ``limit`` in 10 to
 to 18 s, against 85 to 1,471 s for ``limit`` in the sign-off run at 688d2fa.
 The figures agreed with that run within 0.05 mA (ngspice's default relative
 tolerance), except tt into 0.1 ohm, 50.63 against 50.59 mA.
+
+The cards on the inputs and Newton alone leave the figures where they were,
+within that tolerance. We ran ``signoff sim signoff/limiter.toml limit iq
+ron --samples 0 -j 2`` on the decks of d823f07 (at tt, ss_cold and ff_hot)
+and of 96643a1 (at every corner, none of which needed more than Newton).
+
+.. list-table:: DC benches before (d823f07) and after (96643a1) the cards on the inputs and Newton alone
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - limit, 0.1 ohm (mA)
+     - 50.597, 50.548
+     - 49.952, 49.952
+     - 51.429, 51.429
+   * - limit, 25 ohm (mA)
+     - 50.371, 50.292
+     - 49.593, 49.593
+     - 51.123, 51.123
+   * - iq (uA)
+     - 20.005, 20.005
+     - 19.724, 19.724
+     - 20.258, 20.258
+   * - ioff (uA)
+     - 17.644, 17.644
+     - 16.963, 16.963
+     - 18.152, 18.152
+   * - ron (ohm)
+     - 2.2815, 2.2815
+     - 2.6135, 2.6135
+     - 2.1215, 2.1215
+
+Only the two tt limits moved, because Newton stops within its tolerance
+wherever it came from. With ``.options reltol=1e-6`` added by hand to the
+decks of both runs, both starts read 50.5486 mA into 0.1 ohm and 50.3341 mA
+into 25 ohm, so the old and the new figures lie 0.05 and 0.04 mA either side
+of the same solution.
 
 The sign-off stage of ``.ci/run`` at 90b56ae, run on a clean clone with
 ``taskset`` holding it to two of this machine's cores, took 2,625 s (spec
@@ -1524,7 +1697,16 @@ cores, so about the CPU time of each.
 
 The 40 mismatch samples of ``limit`` at tt took 2,668 s in all: 31 converged
 directly in 12 to 20 s, and 9 fell into gmin stepping from the nominal
-nodesets and took 124 to 388 s each, the largest share of the run. The
+nodesets and took 124 to 388 s each, the largest share of the run. With the
+cards on the inputs and Newton alone they take a fifth of the time. We ran
+``signoff sim signoff/limiter.toml limit --corner tt --samples 40 -j 2``
+on the decks of a6122ea and then of 5c45b5b, one after the other on this
+machine with the other sessions' runs beside them (load about 8 on eight
+cores). The 40 samples took 800 run-seconds before, 12 of them in dynamic
+gmin stepping for 29 to 93 s each and the rest 4 to 7 s each, and 179
+run-seconds after, 3.7 to 6.1 s each (the wall time of each ngspice run,
+two at a time, so about its CPU time). The row read 17.379% before and
+17.377% after, every sample within 0.03 mA of its old value. The
 faults stage took 258 s for both faults; ``sense_width_doubled`` rebuilt the
 views and ran the 14 ``limit`` runs, which read 29.87 to 30.77 mA, all 14
 outside the band.
