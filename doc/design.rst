@@ -1146,7 +1146,8 @@ section, two runs at a time, and writes the committed record
 6.78 mV, against 14.98 mV before ``mult`` was written. The same target
 measures the limit's slope against an offset source in the SNS wire, on the
 two halves as ``signoff extract`` gives them (wire resistance in both) with
-the offset deck ``benches/aid/offsetslope.sp``.
+the offset deck ``benches/aid/offsetslope.sp``. The whole target took 136 s
+with two runs at a time (232 CPU-s, the extraction of both halves included).
 
 .. list-table:: Limit into 0.1 ohm at tt on the extracted halves against an offset in the SNS wire (make offset at 1a6b973)
    :header-rows: 1
