@@ -3,26 +3,19 @@
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
+
+# tests/cases is a plain folder, not a package
+sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases"))
+from newton_cases import NO_POINT  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ["limit", "iq", "ron"]
 
 # as signoff runs every bench
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
-
-# A current source into a capacitor has no operating point. ngspice 45 tries
-# Newton, gmin and source stepping, then charges the capacitor for 10 us and
-# reports that as the operating point, so the deck would print its figure.
-NO_POINT = """* current into a capacitor beside a divider
-.param scale=1
-I1 0 floating 1m
-C1 floating 0 1n
-V1 top 0 1
-R1 top middle {scale * 1k}
-R2 middle 0 1k
-"""
 
 
 def newton_lines(deck: str) -> tuple[str, str]:
