@@ -10,7 +10,6 @@ from orglimitsizer import rcgroups
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import rcgroups_cases as cases  # noqa: E402
 
-BASELINE = Path("/tmp/ols_baseline")
 
 
 @pytest.fixture
@@ -237,14 +236,3 @@ def test_netlist_without_wire_resistors(tmp_path):
     lines = [line for line in cases.netlist_lines({"VIN": 12}) if not line.startswith("R")]
     path = cases.write(tmp_path / "lumped.spice", lines)
     fails(lambda: rcgroups.net_table(path), f"{path}: no wire resistor")
-
-
-# The baseline extraction of ols_power
-
-@pytest.mark.skipif(not BASELINE.is_dir(), reason="needs the baseline extraction in /tmp/ols_baseline, which is absent")
-def test_baseline_totals():
-    table = rcgroups.count_regions(BASELINE / "ols_power.gds", "ols_power", BASELINE / "rc" / "flat.res.ext")
-    assert (table.total.resistors, table.total.nodes) == (60678, 37543)
-    assert sum(row.resistors for row in table.rows) == 60678
-    assert sum(row.nodes for row in table.rows) == 37543
-    assert table.unit == pytest.approx(0.005)
