@@ -18,8 +18,9 @@ NAME = "ols_limiter"
 WIRE = 1.0
 VIN_WIRE = 2.0               # met5
 # Columns in the gap, from ols_ctrl's edge: net, layer, offset. GATE comes first
-# so that its exit crosses no other column, and SNS and REF run side by side.
-COLUMNS = [("GATE", "met2", 1.0), ("VSS", "met2", 2.5), ("SNS", "met4", 4.0), ("REF", "met4", 5.5),
+# so that its exit crosses no other column. REF and SNS run side by side, REF
+# nearer, because it leaves ols_ctrl under SNS's pin and climbs past it.
+COLUMNS = [("GATE", "met2", 1.0), ("VSS", "met2", 2.5), ("REF", "met4", 4.0), ("SNS", "met4", 5.5),
            ("VIN", "met5", 8.0)]
 GAP = 11.0
 EXIT = 0.4                   # met3 of ols_ctrl's tracks
