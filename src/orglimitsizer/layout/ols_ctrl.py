@@ -207,7 +207,7 @@ def floor_rows(devices: list[ctrl.Device], floor: list[str]) -> list[Row]:
             if device.nets[3] != body:
                 raise ValueError(f"{name}: body on {device.nets[3]}; the rows tie every body to {body}")
             if kind not in (None, device.kind):
-                raise ValueError(f"{name}: a {device.kind} in a row of {kind}s")
+                raise ValueError(f"{name}: {device.kind} in a row of {kind}s")
             kind = device.kind
             for trial in ((items[-1], items[-1].turned()) if items else ()):
                 trial = dataclasses.replace(trial, nets=list(trial.nets), gates=list(trial.gates),
