@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets shortplot powerup clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets shortplot powerup coupling clean
 
 all: views signoff
 
@@ -51,6 +51,13 @@ rcgroups: $(EXTRACTED) $(PY)
 simcost: $(EXTRACTED) $(PY)
 	$(PY) -m orglimitsizer.simcost --netlist $(EXTRACTED) --stop 6u --out build/simcost/6u
 	$(PY) -m orglimitsizer.simcost --netlist $(EXTRACTED) --stop 40u --out build/simcost/40u
+
+# design aid, not a test: size and net-to-net coupling of the extracted ols_ctrl and ols_limiter,
+# and the overlaps of different metals in ols_ctrl that touch no via
+coupling: views
+	signoff extract $(CONFIG) ols_ctrl ols_limiter --out build/extract_coupling
+	$(PY) -m orglimitsizer.coupling --netlist build/extract_coupling/netlists/ols_ctrl.spice \
+		--netlist build/extract_coupling/netlists/ols_limiter.spice --gds build/gds/ols_ctrl.gds --cell ols_ctrl
 
 # design aid, not a test: limit of the extracted ols_power under an ideal amplifier, every corner
 sensecopy: $(EXTRACTED) $(PY)

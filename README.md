@@ -45,6 +45,9 @@ Three design aids work on the extraction with wire resistance. Each extracts
 `python -m orglimitsizer.sensecopy --corner tt --breakdown` also prints the
 drops along MS's path and the MP segments' paths at that operating point.
 
+    make coupling   # resistors, nodes and net-to-net coupling of the extracted ols_ctrl and
+                    # ols_limiter, and the overlaps of metals in ols_ctrl that touch no via
+
 More work on the schematic netlists of `build/spice`, one ngspice run per
 corner, and are not tests either:
 
@@ -92,7 +95,7 @@ root, and never edited:
 
 | Path | Holds |
 |---|---|
-| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost` and `sensecopy`, the device list of `ols_ctrl` (`ctrl.py`) |
+| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost`, `sensecopy` and `coupling`, the device list of `ols_ctrl` (`ctrl.py`) |
 | `design/` | parameter sets |
 | `benches/` | ngspice decks, one per bench; `aid/` holds the decks of the design aids |
 | `signoff/` | `limiter.toml`, the locked limits copy, `pending` |
