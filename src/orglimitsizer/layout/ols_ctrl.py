@@ -59,9 +59,9 @@ JOG = 0.45                   # a chain's far end steps off its strip before it r
 # so each port leaves in the channel nearest its pin
 EXIT_HEIGHTS = {"VSS": 44.6, "GATE": 96.5, "SNS": 101.9, "VIN": 142.5, "REF": 270.6}
 
-# Floor plan: the rows from the bottom, each facing the channel over it or, in
-# every second row, the one under it, with their fets from the left. A fet
-# that continues the stripe net of the one before it shares its diffusion.
+# Floor plan: the rows from the bottom with their fets, in pairs that face each
+# other across a channel, and the last row facing the chains. A fet that
+# continues the stripe net of the one before it shares its diffusion.
 FLOOR = [
     # bias-free pull-up of the bias-present line
     "MBU1 MBU2", "MBU4 MBU3",
