@@ -604,39 +604,104 @@ ols_ctrl layout
 ---------------
 
 ``ols_ctrl`` is drawn from the same device list that the netlist writer
-prints (``orglimitsizer.ctrl.devices``), so a change of size, finger count or
-device in the circuit reaches the layout without an edit to the generator. At
-the time of writing the list holds 106 devices on 67 nets.
+prints (``orglimitsizer.ctrl.devices``). The floor plan (``FLOOR`` in
+``layout/ols_ctrl.py``) names the row of every fet, so a change of size or
+finger count reaches the layout without an edit, while a fet added to the
+circuit must be given a row: the generator refuses a floor plan that leaves
+out a fet, names one twice or names one the circuit does not have. At the
+time of writing the list holds 106 devices on 67 nets.
 
-The cell is a column 43 um wide that stands beside ``ols_power`` and is no
-taller than it (288 um), because the area of ``ols_limiter`` is the bounding
-box of the two.
+The cell is a column 48.6 um wide (rows of 48.2 um and the port pins) that
+stands beside ``ols_power`` and is no taller than 275 um, because the area of
+``ols_limiter`` is the bounding box of the two.
 
 Floor plan
 ~~~~~~~~~~
 
-From the bottom, the cell holds the pfet rows in one n-well, the nfet rows,
-and then the two res_high_po chains (RF and RFR, 22 strips of 0.35 x 60 um
-each) standing upright side by side with the MIM plates stacked over them in
-one column (CF, CR, the two plates of CFR, then CBD). The rows are filled to
-43 um, which leaves a strip beside the plates for their met4 drops.
-
-A row is a p-tap (nfets) or n-tap (pfets) strip across the full width, then
-the devices with their diffusions aligned and every gate bar on one line.
-Devices are sorted by finger width, widest first, and each goes into the
-first row with room, so a row is about as tall as its devices. A fet
-continues the diffusion of the device before it where the stripe nets allow
-it, so the series stacks (MWP1 to MWP12, MBU1 to MBU8) and fets that share a
-source rail share their stripes. The nfet rows are stacked in the reverse
-order, so the widest ones (the input pair and the Split & Filter mirror) sit
-at the top, next to RF and CF and level with ``ols_power``'s GATE and SNS
-pins.
-
 Rows come in pairs that face each other across one channel: the lower row
-has its gate bars on top, the upper row is mirrored. Where two rows of the
-same kind stand back to back they share one tap strip, and only one of them
-takes a stub from it, to avoid a loop on metal. A pfet row backing onto an
-nfet row is held 0.6 um off it for the n-well.
+has its gate bars on top, the upper row is mirrored. Each pair holds one part
+of the circuit, so that most nets stay inside one channel and need no trunk.
+The mixed pairs put an nfet row under a pfet row, so the two halves of a logic
+gate or of the folded cascode sit on either side of the channel they share.
+From the bottom the cell holds the rows below, then the two res_high_po
+chains (RF and RFR, 22 strips of 0.35 x 60 um each) standing upright side by
+side with the MIM plates stacked over them in one column (CF, CR, the two
+plates of CFR, then CT with CA beside it).
+
+.. list-table:: Channels of ``ols_ctrl``, from the bottom (layout at 68ef100)
+   :header-rows: 1
+
+   * - Channel
+     - Row under it
+     - Row over it
+     - Nets
+     - Height of the tracks
+   * - 0, 1
+     - MBU1 to MBU8, two to a row, pfet
+     - pfet
+     - 4, 5
+     - 2.1, 2.8 um
+   * - 2, 3, 4
+     - MWP1 to MWP12, two to a row, pfet
+     - pfet
+     - 4 to 5
+     - 1.4 to 2.8 um
+   * - 5
+     - enable, ready, arming, release and hold logic, nfet
+     - the same gates' pfets, and MRS
+     - 26
+     - 9.8 um
+   * - 6
+     - IREF ramp: MRW, MVN, MNR, MRK, MNC
+     - MVP, MDP, MTS, MREL, MPC
+     - 14
+     - 6.3 um
+   * - 7
+     - bias sinks MBD, MIREF, MDD
+     - MBP, MB0
+     - 7
+     - 2.8 um
+   * - 8
+     - folded cascode nfets and their bias: MINR, MINS, MBT, MBC, MB0C, MDDC, MIREFC
+     - MFA, MFB, MCA, MCB, MRP, MPN, MPB, MPR
+     - 20
+     - 10.5 um
+   * - 9
+     - GATE's switch and MP's replica: MSWN, MHC, MHS
+     - MRM, MSWP, MHOLD, MHT, MDS
+     - 12
+     - 6.3 um
+   * - 10
+     - Split & Filter mirror and its replica: MCN1, MCN3, M1 to M3, MR1, MDT, MRR
+     - the chains and the plates' drops
+     - 14
+     - 8.4 um
+
+The series stacks fill the bottom, where their two 16 um devices to a row
+leave the rows only their wrap nets to join. The order above them follows the
+pins of ``ols_power``: the switch (channel 9) sits at the height of its GATE
+pin, and the folded cascode and the mirror are neighbours of it, so that m1,
+aout and r1 cross only the switch's rows. A fet that continues the stripe net
+of the one before it, from either end of that diffusion, shares it, and a gate
+on the net of the fingers before it extends their bar, so a stack row has one
+gate contact. Within each pair of rows the generator then swaps and turns the
+items while that shortens the summed extent of the channel's nets
+(``order_items``); the track heights of all channels add up to 55.3 um,
+against 74.4 um in the layout at d823f07 with its rows packed by finger
+width.
+
+Where two rows of the same kind stand back to back they share one tap strip,
+and only one of them takes a stub from it, to avoid a loop on metal. A pfet
+row backing onto an nfet row is held 0.6 um off it, and each run of pfet rows
+has an n-well of its own. The tap strips have a licon every 12 um or less, well
+within the 15 um that LU.2 and LU.3 allow. Magic joins the licons of every strip
+in a well through the well, so each licon closes a loop of the supply, and the
+several wells of this floor plan made that costly: with a licon every 3 um, as
+in the earlier layout, Magic's network of ``ols_ctrl`` held 741 resistors with
+268 loops on VIN and 708 with 160 on VSS, and with 12 um it holds 292 with 65
+and 443 with 47 (``signoff extract signoff/limiter.toml ols_ctrl``, loops
+counted in ``rc/flat.spice``; d823f07 had 153 with 18 and 534 with 95, since
+all its pfet rows stood in one well).
 
 Channels
 ~~~~~~~~
@@ -645,22 +710,39 @@ Every stripe, gate contact and tap takes a met2 stub into the channel its
 row faces and drops onto its net's met3 track there. The chains' ends come
 down into the top channel on met2, and the plates reach it on met4 drops
 beside the column (the lowest plate's drops nearest the plates, so no arm
-crosses another plate's drop). A net used on more than one track gets one
-met4 trunk that joins them. Each net is therefore one trunk, straight tracks
-and stubs, a tree on metal. The taps close loops on VIN and VSS only through
+crosses another plate's drop). Each net is a tree of straight tracks, stubs
+and at most one met4 trunk. The taps close loops on VIN and VSS only through
 the wells.
 
 Two stubs from opposite sides less than 0.44 um apart (stub width and met2
-spacing) would touch, so the track of the stub from below must lie under the
-track of the stub from above. Tracks are packed left edge first, level by
-level, and a track waits until every track that must lie under it is placed.
-When these constraints form a loop, or a net faces itself, the net takes a
-second track in that channel for its stubs from above, and its trunk joins
-the two. In the current cell 10 of the 140 tracks are such second tracks.
-A track with a single via is drawn at least 0.7 um long for the met3 area
-rule.
+spacing) would touch. If they belong to one net they share its track, joined
+on met2 where they would not touch by themselves (7 such bridges in the
+cell). Otherwise the track of the stub from below must lie under the track of
+the stub from above. Tracks are packed left edge first, level by level, and a
+track waits until every track that must lie under it is placed. When these
+constraints form a loop, one net takes a second track in that channel for
+its stubs from above (4 of the 120 tracks), joined to the first by a trunk.
 
-Trunks of nets whose channels do not overlap may share an x position.
+A net on more than one channel gets one met4 trunk. The trunks are placed
+longest first, each where it meets the fewest other nets: their tracks under
+the trunk, and their stubs beside the stretch of its own tracks out to it,
+the shortest stretch winning among equals. The cell has 33 trunks, 3 of them
+inside one channel, and 30 of its nets use more than one channel. Trunks of
+nets whose channels do not overlap may share an x position.
+
+GATE, SNS, REF, m1, m2g, r1 and rep have nothing running beside them. No
+other net's track lies on the level next to theirs for more than 0.5 um of
+its length, and no other trunk comes within two trunk pitches of theirs over
+the same channels; VIN and VSS may, as shields. m2g, rep, SNS and REF stay
+inside one channel.
+
+No wire of one net runs along another net's wire on the next metal: two
+wires on met2 and met3, or on met3 and met4, may cross, but may not overlap
+for more than 0.5 um along either side (the widest wire is 0.4 um). The
+generator holds its whole plan to this before it draws, the plates' arms and
+bottom-plate runs included (``check_overlaps``), and starts the plates above
+the chains' stubs, so no stub runs under a bottom plate. The plates
+themselves, met4 over met3 on the capm, are the capacitors and not wiring.
 
 Ports
 ~~~~~
@@ -668,9 +750,9 @@ Ports
 All seven ports leave the cell on their tracks at the right edge. A port
 used in several channels leaves from the one nearest the height of its pin
 on ``ols_power`` (``EXIT_HEIGHTS`` in ``ols_ctrl.py``, measured from the
-bottom edge that both cells share), so GATE leaves about 1 um above its pin
-and SNS about 16 um above. REF and SNS leave next to each other from the
-input pair.
+bottom edge that both cells share), so GATE leaves about 2 um above its pin.
+REF and SNS leave from the folded cascode's channel, 20 to 30 um under SNS's
+pin.
 
 .. list-table::
    :header-rows: 1
@@ -699,63 +781,134 @@ gap, on the layer of the pin it reaches.
    * - VSS
      - 2.5 um
      - met2
-   * - SNS
+   * - REF
      - 4.0 um
      - met4
-   * - REF
+   * - SNS
      - 5.5 um
      - met4
    * - VIN
      - 8.0 um
      - met5, into the VIN bus
 
-GATE is nearest ``ols_ctrl`` so that its exit crosses no other column. SNS and
-REF run side by side, and REF climbs about 154 um to its pin at the top of
+GATE is nearest ``ols_ctrl`` so that its exit crosses no other column. REF
+and SNS run side by side, REF nearer, because it leaves ``ols_ctrl`` under
+SNS's pin and climbs past it, about 190 um, to its pin at the top of
 ``ols_power``. The generator refuses a placement in which two nets' wires in
 the gap touch or come closer than their metal's spacing.
 
 Measured
 ~~~~~~~~
 
-Areas are the lvs figures of ``signoff run signoff/limiter.toml --only
-drc,lvs,pex,lef``, where all three cells pass drc, lvs, pex and lef. The
-extraction is ``signoff extract signoff/limiter.toml ols_limiter``, which
-every bench of the whole block simulates, and its nodes are the distinct
-node names on its resistor, capacitor and device lines.
+``signoff run signoff/limiter.toml --only drc,lvs,pex,lef -j 2`` at 68ef100
+passes drc, lvs, pex and lef for all three cells. The extraction figures are
+``make coupling`` (``signoff extract`` with the present ``parasitics = "rc"``,
+then ``orglimitsizer.coupling``), at 68ef100 and on a checkout of d823f07;
+the nodes are the distinct node names on the resistor, capacitor and device
+lines, and the coupling capacitors are those between two nets neither of
+which is VSS.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Band of MIM plates (f26d0db)
-     - Column
-   * - ``ols_ctrl`` area
-     - 17,483 um2
-     - 11,954 um2
-   * - ``ols_power`` area
-     - 29,697 um2
-     - 29,697 um2
-   * - ``ols_limiter`` area
-     - 75,227 um2
-     - 45,393 um2
+     - d823f07
+     - 68ef100
+   * - ``ols_ctrl`` height
+     - 269.6 um
+     - 263.3 um
+   * - ``ols_ctrl`` area (lvs figure)
+     - 13,106 um2
+     - 12,801 um2
+   * - ``ols_limiter`` area (lvs figure)
+     - 46,887 um2
+     - 46,887 um2
+   * - ``ols_ctrl`` extraction, resistors
+     - 2,283
+     - 2,039
+   * - ``ols_ctrl`` extraction, nodes
+     - 1,106
+     - 1,135
+   * - ``ols_ctrl`` extraction, coupling capacitors
+     - 4,070
+     - 2,707
+   * - ``ols_ctrl`` extraction, coupled pairs of nets
+     - 1,304
+     - 778
    * - ``ols_limiter`` extraction, resistors
-     - 14,217
-     - 13,491
-   * - ``ols_limiter`` extraction, capacitors
-     - 5,635
-     - 6,370
+     - 9,769
+     - 9,907
    * - ``ols_limiter`` extraction, nodes
-     - 4,227
-     - 4,104
+     - 4,126
+     - 4,163
+   * - ``ols_limiter`` extraction, coupling capacitors
+     - 6,212
+     - 4,785
+   * - ``ols_limiter`` extraction, coupled pairs of nets
+     - 2,216
+     - 1,688
+   * - overlaps of met3 with met4 touching no via3
+     - 1,605
+     - 423
+   * - overlaps of met2 with met3 touching no via2
+     - 1,236
+     - 682
 
-``ols_limiter`` is now under the 50,000 um2 of its stretch row, and
-``ols_ctrl`` under the 12,000 um2 it was planned at. The column is 275
-um tall, which leaves 13 um for devices that the circuit may still gain
-before ``ols_limiter`` grows taller than ``ols_power``. The extraction has
-about 700 fewer resistors, which we have not yet traced to a part of the
-layout (those on the inner nets of ``ols_ctrl`` stay at about 455), and about
-700 more capacitors, nearly all on the inner nets of ``ols_ctrl`` (2,661 to
-3,404), whose wiring is now denser.
+Of the 778 coupled pairs of ``ols_ctrl``, 475 are two nets sharing a channel,
+76 a trunk over another net's track, 26 neither, and 201 involve a net that
+the router does not join (the chains' inner nodes and the stacks' inner
+stripes, which couple to their neighbours). Inside a channel nearly every
+pair couples (219 of the 300 in channel 5, 126 of 171 in channel 8), because
+Magic couples every edge to whatever lies within 8 um. Splitting the logic
+channel in two cut the pairs only to 744, grew the cell to 274.9 um and took
+GATE's exit 12.7 um above its pin, so we kept one logic channel. The whole
+block has 138 more resistors than before, 240 of them more on VSS in spite of
+ols_ctrl's own VSS falling from 878 to 562; we have not traced why signoff's
+reduction of the joined net keeps more.
+
+The cost on the whole block, ``signoff sim signoff/limiter.toml short
+--corner tt --at lsc=20e-6 --samples 0`` and ``limit --corner tt --at
+rsc=0.1 --samples 0``, each deck then run again with ``ngspice -b`` on one
+thread under ``/usr/bin/time``, the baseline from a checkout of d823f07 and the
+new layout one after the other on this machine, in two rounds. The first
+round ran on the tree of 1c4a7ab, whose layout 68ef100 leaves unchanged, and
+the second at 68ef100, in a busier hour:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - d823f07
+     - 68ef100
+   * - ``short``, 20 uH, CPU time, first round
+     - 133.4 s
+     - 87.8 s
+   * - ``short``, 20 uH, CPU time, second round
+     - 180.5 s
+     - 116.0 s
+   * - ``short``, settled limit
+     - 50.546 mA
+     - 50.620 mA
+   * - ``short``, lowest VOUT after EN falls
+     - -0.0964 V
+     - -0.1045 V
+   * - ``limit``, 0.1 ohm, CPU time, first round
+     - 5.5 s
+     - 5.1 s
+   * - ``limit``, 0.1 ohm, CPU time, second round
+     - 8.6 s
+     - 8.1 s
+   * - ``limit``, 0.1 ohm, first and second round
+     - 50.549, 50.597 mA
+     - 50.671, 50.671 mA
+
+The settled limit moved by 0.15%, the operating point of ``limit`` by 0.15 to
+0.24% (the baseline's own operating point differs by 0.05 mA between two
+extractions, ngspice's default relative tolerance) and the lowest VOUT by
+8.2 mV. The new ``short`` run took 999 time points against 957. For scale, the same ``short`` deck on d823f07's
+netlist with every coupling capacitor that touches an ``ols_ctrl`` net taken
+out (3,961 of them) took 95.1 s against 132.8 s as extracted, run one after
+the other; it read 50.546 mA and -0.1079 V.
 
 ols_ctrl
 --------
@@ -1559,10 +1712,11 @@ the first 3 us of the start-up transient at tt on the netlists that
 sign-off runs). Magic's network of ``ols_ctrl`` held 1,238 loops of VSS, all
 in the three p-tap strips of the nfet rows, which were contacted all along on
 tap, li and met1 (a ladder), and signoff's reduction left VSS as cliques of up
-to 39 nodes: 5,339 resistors on 356 nodes. The row strips now have a licon
+to 39 nodes: 5,339 resistors on 356 nodes. The row strips then got a licon
 every 3 um or less and met1 only at their stub (``taps.draw_strip``), and
-VSS of ``ols_ctrl`` reduces to 878 resistors on 268 nodes (the whole block
-from 14,377 to 9,770). The factorisation per Newton iteration fell only from
+VSS of ``ols_ctrl`` reduced to 878 resistors on 268 nodes (the whole block
+from 14,377 to 9,770); the floor plan of ``ols_ctrl`` layout, above, spaces
+the licons 12 um apart. The factorisation per Newton iteration fell only from
 about 0.15 to 0.135 s, because ``ols_ctrl``'s coupling now dominates: with
 the coupling capacitors between nets other than VSS dropped it is 0.024 s,
 with only those of ``ols_power``'s nets dropped 0.083 s, with only those
@@ -1573,6 +1727,10 @@ beside each other in the router's plan, 1,014 are a met4 trunk over another
 net's met3 track (stubs over tracks 519, neighbouring tracks 168, trunks side
 by side 52, with overlaps); 469 pairs meet nowhere else. So the next lever is
 the placement of ``ols_ctrl``: nets that stay in one channel need no trunk.
+These trunks crossed the tracks, and no wire ran along another's on the next
+metal except the chains' stubs under the lowest bottom plate. The floor plan
+of ``ols_ctrl`` layout, above, takes that lever: 778 coupled pairs instead of
+1,304, and the ``short`` run through 20 uH at tt 34 to 36% faster.
 
 With gear steps of at most 200 ns, the ``short`` deck with an earlier window
 of 72 us took 2,667 (0.2 uH) and 2,870 (20 uH) Newton iterations at tt on the

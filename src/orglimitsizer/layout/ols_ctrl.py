@@ -312,10 +312,12 @@ def draw(layout: db.Layout, ctrl_params, width: float = ROW_WIDTH,
         points.append(Point(device.nets[1], drops[2 * owner], 0.0, top_channel, "met4"))
         points.append(Point(device.nets[0], drops[2 * owner + 1], 0.0, top_channel, "met4"))
 
-    # items of each row in the order that keeps the nets of its channel shortest
+    # rows face up and down in turn; a row backing onto one of its own kind shares its tap strip
     for index, row in enumerate(rows):
         row.flipped = index % 2 == 1
         row.shares_tap = index % 2 == 0 and index > 0 and rows[index - 1].kind == row.kind
+
+    # items of each row in the order that keeps the nets of its channel shortest
     fixed: dict[int, list[tuple[float, str]]] = {}
     for point in points:
         fixed.setdefault(point.channel, []).append((point.x, point.net))
@@ -323,7 +325,7 @@ def draw(layout: db.Layout, ctrl_params, width: float = ROW_WIDTH,
         facing = [row for index, row in enumerate(rows) if index // 2 == channel]
         order_items(facing, fixed.get(channel, []), right)
 
-    # rows face up and down in turn; a row backing onto one of its own kind shares its tap strip
+    # rows
     row_cells = []
     for index, row in enumerate(rows):
         row_cell = layout.create_cell(f"{NAME}_row{index}")
