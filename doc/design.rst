@@ -700,8 +700,9 @@ several wells of this floor plan made that costly: with a licon every 3 um, as
 in the earlier layout, Magic's network of ``ols_ctrl`` held 741 resistors with
 268 loops on VIN and 708 with 160 on VSS, and with 12 um it holds 292 with 65
 and 443 with 47 (``signoff extract signoff/limiter.toml ols_ctrl``, loops
-counted in ``rc/flat.spice``; d823f07 had 153 with 18 and 534 with 95, since
-all its pfet rows stood in one well).
+counted in ``rc/flat.spice``). d823f07 had 153 with 18 and 534 with 95, with
+all its pfet rows in one well; cutting that well in two across one channel
+raised its VIN resistors from 153 to 352.
 
 Channels
 ~~~~~~~~
@@ -859,9 +860,11 @@ Of the 778 coupled pairs of ``ols_ctrl``, 475 are two nets sharing a channel,
 the router does not join (the chains' inner nodes and the stacks' inner
 stripes, which couple to their neighbours). Inside a channel nearly every
 pair couples (219 of the 300 in channel 5, 126 of 171 in channel 8), because
-Magic couples every edge to whatever lies within 8 um. Splitting the logic
-channel in two cut the pairs only to 744, grew the cell to 274.9 um and took
-GATE's exit 12.7 um above its pin, so we kept one logic channel. The whole
+Magic couples an edge to the other metals within 8 um of it (``sidehalo`` in
+the kit's tech file). A variant with the logic in two channels (``signoff
+extract`` of ``ols_ctrl``) cut the pairs only to 744, grew the cell to
+274.9 um and took GATE's exit 12.7 um above its pin, so we kept one logic
+channel. The whole
 block has 138 more resistors than before, 240 of them more on VSS in spite of
 ols_ctrl's own VSS falling from 878 to 562; we have not traced why signoff's
 reduction of the joined net keeps more.
