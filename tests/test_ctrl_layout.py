@@ -315,3 +315,16 @@ def test_netlist_has_no_nets_equal_but_for_case(limiter):
         words = line.split()
         nets.update(word for word in words[1:] if "=" not in word and not word.startswith("sky130"))
     assert len({net.lower() for net in nets}) == len(nets)
+
+
+def test_no_stub_runs_under_a_bottom_plate(limiter):
+    # the plates are not wiring, so the crossing rule of the plan does not see them
+    layout = geometry.new_layout()
+    drawn = ols_ctrl.draw(layout, limiter.ctrl)
+
+    def region(name):
+        return db.Region(drawn.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+
+    plates = region("met3").interacting(region("capm"))
+    under = (region("met2") & plates).merged()
+    assert all(max(box.bbox().width(), box.bbox().height()) * layout.dbu <= ols_ctrl.CROSSING for box in under.each())
