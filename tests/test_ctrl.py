@@ -59,11 +59,3 @@ def test_missing_size_fails(data):
     del data["ctrl"]["mirror"]
     with pytest.raises(ParameterError, match="ctrl.mirror: missing"):
         params.Limiter.from_mapping(data, "limiter")
-
-
-def test_sense_fingers_past_the_span_fail(data):
-    data["power"]["sense_fingers"] = 6
-    with pytest.raises(ParameterError, match="power.sense_fingers"):
-        params.Limiter.from_mapping(data, "limiter")
-    data["power"]["sense_fingers"] = 4
-    assert params.Limiter.from_mapping(data, "limiter").power.ms_fingers == 4

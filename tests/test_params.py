@@ -30,7 +30,9 @@ def fails(data, field):
 def test_baseline_loads():
     limiter = params.load(BASELINE)
     assert limiter.power.mp_width == 4000 * ureg.um
-    assert limiter.power.ms_fingers == 2
+    assert limiter.power.mp_fingers == 200
+    assert limiter.power.ms_width * limiter.power.sense_ratio == limiter.power.mp_width
+    assert (limiter.power.ms_fingers, limiter.power.off_fingers, limiter.power.dummy_fingers) == (1, 1, 6)
     assert limiter.power.mp.length.to("um").magnitude == pytest.approx(0.15)
 
 
@@ -114,10 +116,10 @@ def test_sense_ratio_must_match_the_resistors(data):
     assert "not N" in fails(data, "limiter.power.rs_series")
 
 
-def test_rs_must_fill_the_sense_span(data):
+def test_rs_must_fill_the_sense_column(data):
     data["power"]["rs_series"] = 4
     data["power"]["rp_parallel"] = 50
-    assert "sense span" in fails(data, "limiter.power.rs_series")
+    assert "sense column" in fails(data, "limiter.power.rs_series")
 
 
 def test_units_must_fill_every_slot(data):
@@ -127,14 +129,25 @@ def test_units_must_fill_every_slot(data):
     assert "hold 102 units" in fails(changed, "limiter.power.rp_parallel")
 
 
-def test_even_row_count_has_no_centre_row(data):
-    data["power"]["mp"]["rows"] = 4
-    fails(data, "limiter.power.mp.rows")
+def test_rows_must_hold_every_unit(data):
+    data["power"]["mp"]["rows"] = 3
+    assert "hold 154 units" in fails(data, "limiter.power.rp_parallel")
 
 
-def test_even_span_count_has_no_centre_span(data):
-    data["power"]["mp"]["spans_per_row"] = 16
-    fails(data, "limiter.power.mp.spans_per_row")
+def test_even_column_count_has_no_centre_column(data):
+    data["power"]["mp"]["columns"] = 12
+    fails(data, "limiter.power.mp.columns")
+
+
+def test_sense_fingers_past_the_stripe_fail(data):
+    data["power"]["sense_fingers"] = 3
+    fails(data, "limiter.power.sense_fingers")
+
+
+def test_two_sense_fingers_need_no_off_finger(data):
+    data["power"]["sense_fingers"] = 2
+    power = build(data).power
+    assert (power.ms_fingers, power.off_fingers, power.dummy_fingers) == (2, 0, 6)
 
 
 def test_missing_file(tmp_path):

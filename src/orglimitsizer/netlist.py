@@ -6,7 +6,7 @@ import dataclasses
 import pathlib
 
 from . import ctrl
-from .params import SPAN_FINGERS, SPAN_UNITS, Limiter, Power
+from .params import COLUMN_SPANS, SPAN_FINGERS, SPAN_UNITS, Limiter, Power
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -42,9 +42,10 @@ def _chain(prefix: str, start: str, end: str, units: int, size: str) -> list[str
 
 
 def segment_names(power: Power) -> list[str]:
-    """Source node of each span but the sense span, row by row."""
-    return [f"sp_{row}_{span}" for row in range(power.mp.rows) for span in range(power.mp.spans_per_row)
-            if (row, span) != power.mp.sense_span]
+    """Source node of each span outside the sense column, row by row."""
+    mp = power.mp
+    return [f"sp_{row}_{column}_{span}" for row in range(mp.rows) for column in range(mp.columns)
+            for span in range(COLUMN_SPANS) if (row, column) != mp.sense_column]
 
 
 def power_lines(power: Power) -> list[str]:
@@ -61,10 +62,11 @@ def power_lines(power: Power) -> list[str]:
         lines += [f"XMP_{node} VOUT GATE {node} VIN {PFET} {gate} {units(SPAN_FINGERS)}",
                   f"XRP_{node} VIN {node} {RESISTOR} {unit} {units(SPAN_UNITS)}"]
 
-    # sense span: MS with RS, and the six fingers beside MS held off with source on drain
-    dummies = SPAN_FINGERS - power.ms_fingers
-    lines += [f"XMS VOUT GATE SNS VIN {PFET} {gate} {units(power.ms_fingers)}",
-              f"XMD VOUT GATE VOUT VIN {PFET} {gate} {units(dummies)}"]
+    # sense column: MS with RS, the off finger beside a lone MS, and the rest held off with source on drain
+    lines.append(f"XMS VOUT GATE SNS VIN {PFET} {gate} {units(power.ms_fingers)}")
+    if power.off_fingers:
+        lines.append(f"XMO VOUT VIN SNS VIN {PFET} {gate} {units(power.off_fingers)}")
+    lines.append(f"XMD VOUT GATE VOUT VIN {PFET} {gate} {units(power.dummy_fingers)}")
     lines += _chain("RS", "VIN", "SNS", power.rs_series, unit)
     lines += _chain("RREF", "VIN", "REF", power.rref_series, unit)
     lines += [

@@ -8,34 +8,38 @@ import tomllib
 
 from .units import Checked, ParameterError, count, quantity, table
 
-# A span is a segment of its own: two RP units in parallel feeding eight
-# fingers alone. The sense span holds MS with RS in the same two unit slots,
-# so with RS/RP = N the two MS fingers are always MP's fingers over N.
-SPAN_FINGERS = 8
+# A column is eight fingers with two units under them and two over them. Its
+# fingers form two spans of four, and each span is a segment of its own, fed
+# by the two units on its side, so no wire ties the sources of two spans. The
+# sense column holds MS with RS in its two lower unit slots and has no units
+# over it.
+SPAN_FINGERS = 4
 SPAN_UNITS = 2
+COLUMN_SPANS = 2
+COLUMN_FINGERS = SPAN_FINGERS * COLUMN_SPANS
+COLUMN_UNITS = SPAN_UNITS * COLUMN_SPANS
 
 
 @dataclasses.dataclass
 class Switch(Checked):
     finger_width: object = quantity("um", doc="width of one gate finger")
     length: object = quantity("um", doc="gate length")
-    rows: object = count(doc="finger rows, each over its own two rows of RP units")
-    spans_per_row: object = count(doc="spans in each row; a span is 8 fingers under two RP units")
+    rows: object = count(doc="finger rows, each with two rows of units under it and two over it")
+    columns: object = count(doc="columns in each row; a column is 8 fingers between four units")
 
     def check(self):
-        for name in ("rows", "spans_per_row"):
-            if getattr(self, name) % 2 == 0:
-                raise ParameterError(f"{self.where}.{name}: {getattr(self, name)} is even, "
-                                     "so the sense span could not sit at the centre of the array")
+        if self.columns % 2 == 0:
+            raise ParameterError(f"{self.where}.columns: {self.columns} is even, "
+                                 "so the sense column could not sit at the centre of its row")
 
     @property
     def spans(self) -> int:
-        return self.rows * self.spans_per_row
+        return self.rows * self.columns * COLUMN_SPANS
 
     @property
-    def sense_span(self) -> tuple[int, int]:
-        """Row and span of MS with RS, at the centre of the array."""
-        return self.rows // 2, self.spans_per_row // 2
+    def sense_column(self) -> tuple[int, int]:
+        """Row and column of MS with RS: the centre column of the row over the array's middle."""
+        return self.rows // 2, self.columns // 2
 
 
 @dataclasses.dataclass
@@ -68,7 +72,7 @@ class Rings(Checked):
 @dataclasses.dataclass
 class Power(Checked):
     sense_ratio: object = count(minimum=2, doc="N, MP width over MS width")
-    sense_fingers: object = count(minimum=2, doc="MS fingers in the sense span, in pairs about its SNS stripes")
+    sense_fingers: object = count(doc="MS fingers: one beside the SNS stripe, with an off finger on its other side, or two")
     mp: Switch = table()
     unit: ResistorUnit = table()
     rp_parallel: object = count(doc="units in parallel for RP")
@@ -85,15 +89,15 @@ class Power(Checked):
                 f"{where}.rs_series: RS = {self.rs_series} units and RP = 1/{self.rp_parallel} unit "
                 f"give RS/RP = {self.rs_series * self.rp_parallel}, not N = {self.sense_ratio}")
         if self.rs_series != SPAN_UNITS:
-            raise ParameterError(f"{where}.rs_series: RS takes the {SPAN_UNITS} unit slots of the sense span, "
+            raise ParameterError(f"{where}.rs_series: RS takes the {SPAN_UNITS} unit slots under the sense column, "
                                  f"not {self.rs_series}")
-        if self.sense_fingers % 2 or self.sense_fingers > SPAN_FINGERS // 2:
-            raise ParameterError(f"{where}.sense_fingers: {self.sense_fingers} fingers cannot sit in pairs about "
-                                 f"SNS stripes of a {SPAN_FINGERS}-finger span")
-        slots = SPAN_UNITS * self.mp.spans
+        if self.sense_fingers > 2:
+            raise ParameterError(f"{where}.sense_fingers: {self.sense_fingers} fingers cannot share the sense "
+                                 "column's one SNS stripe")
+        slots = COLUMN_UNITS * self.mp.rows * self.mp.columns - SPAN_UNITS
         if self.rp_parallel + self.rs_series != slots:
             raise ParameterError(
-                f"{where}.rp_parallel: {self.mp.rows} rows of {self.mp.spans_per_row} spans hold {slots} units, "
+                f"{where}.rp_parallel: {self.mp.rows} rows of {self.mp.columns} columns hold {slots} units, "
                 f"not RP {self.rp_parallel} plus RS {self.rs_series}")
 
     @property
@@ -103,6 +107,16 @@ class Power(Checked):
     @property
     def ms_fingers(self) -> int:
         return self.sense_fingers
+
+    @property
+    def off_fingers(self) -> int:
+        """Finger on the far side of a lone MS's SNS stripe, its gate on VIN."""
+        return self.sense_fingers % 2
+
+    @property
+    def dummy_fingers(self) -> int:
+        """Fingers of the sense column with source on drain."""
+        return COLUMN_FINGERS - self.ms_fingers - self.off_fingers
 
     @property
     def mp_width(self):

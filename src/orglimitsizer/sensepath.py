@@ -19,7 +19,7 @@ DUT = "xdut"
 @dataclasses.dataclass
 class Elements:
     wires: list[tuple[str, str, float]]
-    fingers: list[tuple[str, str]]          # drain and source of each PMOS finger
+    fingers: list[tuple[str, str, str]]     # drain, gate and source of each PMOS finger
     units: list[tuple[str, str]]
 
 
@@ -66,7 +66,7 @@ def read_elements(path: pathlib.Path) -> Elements:
             if kind == "R":
                 found.wires.append((tokens[1], tokens[2], float(tokens[3])))
             elif kind == "X" and PFET in tokens:
-                found.fingers.append((tokens[1], tokens[3]))
+                found.fingers.append((tokens[1], tokens[2], tokens[3]))
             elif kind == "X" and UNIT in tokens:
                 found.units.append((tokens[1], tokens[2]))
         except (IndexError, ValueError):
@@ -155,8 +155,9 @@ def breakdown(netlist: pathlib.Path, raw: pathlib.Path, iref: float = 2e-6) -> B
     rref_unit = (kelvin - voltage("REF")) / measured_iref / len(rref)
 
     sources: dict[str, list[str]] = collections.defaultdict(list)
-    for drain, source in elements.fingers:
-        if net(drain) == vout and net(source) == vout:
+    for drain, gate, source in elements.fingers:
+        # dummies with source on drain, and the off finger beside MS with its gate on VIN
+        if net(drain) == vout and net(source) == vout or net(gate) == vin:
             continue
         node = source if net(source) != vout else drain
         sources[net(node)].append(node)

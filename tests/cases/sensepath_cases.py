@@ -35,10 +35,13 @@ def build() -> tuple[str, dict[str, float]]:
         count["X"] += 1
         volts[b] = volts[a] - UNIT * current
 
-    def finger(drain, source):
-        lines.append(f"X{count['X']} {drain} GATE__g{count['X']} {source} VIN__b{count['X']}")
+    def finger(drain, source, gate="GATE"):
+        lines.append(f"X{count['X']} {drain} {gate}__g{count['X']} {source} VIN__b{count['X']}")
         lines.append(f"+ sky130_fd_pr__pfet_01v8 w=10 l=0.15")
-        volts[f"GATE__g{count['X']}"] = volts["GATE"]
+        if gate == "VIN":
+            wire("VIN", f"VIN__g{count['X']}", 30.0, 0.0)
+        else:
+            volts[f"GATE__g{count['X']}"] = volts["GATE"]
         volts[f"VIN__b{count['X']}"] = VIN
         count["X"] += 1
 
@@ -61,6 +64,8 @@ def build() -> tuple[str, dict[str, float]]:
     wire("SNS__tap", "SNS", TAP_PIN, 0.0)
     wire("SNS__tap", "SNS__f", TAP_TO_FINGER, MS)
     finger("VOUT", "SNS__f")
+    # the off finger on MS's stripe, its gate on VIN
+    finger("VOUT", "SNS__f", gate="VIN")
 
     # segments
     for name, current in SEGMENT_UNIT.items():
@@ -71,7 +76,7 @@ def build() -> tuple[str, dict[str, float]]:
         for _ in range(FINGERS):
             finger("VOUT", f"sp_{name}")
 
-    # a dummy finger and a dummy unit, which the breakdown must pass over
+    # a dummy finger and a dummy unit, which the breakdown must pass over too
     finger("VOUT", "VOUT")
     lines.append(f"X{count['X']} rref_0 rref_0 sky130_fd_pr__res_generic_po w=4 l=5")
     lines.append(".ends ols_power")

@@ -15,6 +15,7 @@ import klayout.db as db
 from .. import tech
 from ..params import Power
 from . import diode, mimcap, rref, switch, taps, via_stack
+from .ols_ctrl import EXIT_HEIGHTS
 from .geometry import Drawn, label, rect, snap
 
 NAME = "ols_power"
@@ -47,7 +48,7 @@ def draw(layout: db.Layout, power: Power) -> Drawn:
     n_outer = n_ring["outer"]
     # The n-ring sits in an nwell frame of its own, apart from the rows' wells.
     # Magic ties every finger's body to the n-tap straight above it through the
-    # well, so a ring sharing the rows' well would mesh all 400 bodies together.
+    # well, so a ring sharing the rows' well would mesh the bodies of every row together.
     well = max(tech.WIDTH["nwell"], ring_width + 2 * tech.NWELL_NTAP)
     margin = (well - ring_width) / 2
     outer = n_outer.enlarged(margin, margin)
@@ -121,15 +122,6 @@ def draw(layout: db.Layout, power: Power) -> Drawn:
     middle = vout.center()
     label(cell, "met3", "VOUT", db.DBox(middle.x - PIN, middle.y - PIN, middle.x + PIN, middle.y + PIN))
 
-    # GATE and SNS straight out to the left edge
-    spine = sw.shapes("GATE")[0]
-    gate_y = spine.center().y
-    rect(cell, "met2", left_edge, gate_y - WIRE / 2, spine.right, gate_y + WIRE / 2)
-    label(cell, "met2", "GATE", db.DBox(left_edge, gate_y - WIRE / 2, left_edge + PIN, gate_y + WIRE / 2))
-    sense = sw.shapes("SNS")[0]
-    rect(cell, "met4", left_edge, sense.bottom, sense.right, sense.top)
-    label(cell, "met4", "SNS", db.DBox(left_edge, sense.bottom, left_edge + PIN, sense.top))
-
     # clamp diode under the VOUT bus
     clamp_box = clamp.bbox()
     clamp_at = clamp.place(cell, db.DTrans(snap(vout.center().x - clamp_box.center().x),
@@ -152,4 +144,16 @@ def draw(layout: db.Layout, power: Power) -> Drawn:
     via_stack.draw(cell, vss, "met1", "met2", metals=False)
     rect(cell, "met2", left_edge, vss.bottom, vss.right, vss.top)
     label(cell, "met2", "VSS", db.DBox(left_edge, vss.bottom, left_edge + PIN, vss.top))
+    # GATE and SNS out to the left edge, at the heights where ols_ctrl's exits face them
+    bottom = cell.dbbox().bottom
+    spine = sw.shapes("GATE")[0]
+    gate_y = snap(min(max(bottom + EXIT_HEIGHTS["GATE"], spine.bottom + WIRE / 2), spine.top - WIRE / 2))
+    rect(cell, "met2", left_edge, gate_y - WIRE / 2, spine.right, gate_y + WIRE / 2)
+    label(cell, "met2", "GATE", db.DBox(left_edge, gate_y - WIRE / 2, left_edge + PIN, gate_y + WIRE / 2))
+    sense = sw.shapes("SNS")[0]
+    sense_y = snap(bottom + EXIT_HEIGHTS["SNS"])
+    rect(cell, "met4", left_edge, sense.bottom, sense.right, sense.top)
+    rect(cell, "met4", left_edge, min(sense.bottom, sense_y - WIRE / 2), left_edge + WIRE,
+         max(sense.top, sense_y + WIRE / 2))
+    label(cell, "met4", "SNS", db.DBox(left_edge, sense_y - WIRE / 2, left_edge + PIN, sense_y + WIRE / 2))
     return drawn

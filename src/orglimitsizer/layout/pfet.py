@@ -30,12 +30,15 @@ class Row:
 
 
 def draw_row(cell: db.Cell, x0: float, y0: float, width: float, length: float, nets: list[str],
-             poly_below: float, poly_above: float, step: float | None = None) -> Row:
+             poly_below: float, poly_above: float, step: float | None = None, skip=(),
+             metal_width: float = STRIPE_MET1) -> Row:
     """One diffusion row; stripe k is centred at x0 + k * step and carries nets[k].
 
     The gates reach `poly_below` under and `poly_above` over the diffusion, so
     they run into the gate bars that the caller draws. The step defaults to
-    the tightest pitch for the gate length.
+    the tightest pitch for the gate length. Fingers listed in `skip` are left
+    for the caller to draw; their boxes are returned all the same. The met1
+    of each stripe is `metal_width` wide.
     """
     tightest = pitch(length)
     step = tightest if step is None else step
@@ -60,14 +63,15 @@ def draw_row(cell: db.Cell, x0: float, y0: float, width: float, length: float, n
         low = li.bottom + mcon_offset
         high = low + (mcons - 1) * MCON_PITCH + MCON
         cuts(cell, "mcon", db.DBox(x - MCON / 2, low, x + MCON / 2, high))
-        metal = rect(cell, "met1", x - STRIPE_MET1 / 2, low - 0.06, x + STRIPE_MET1 / 2, high + 0.06)
+        metal = rect(cell, "met1", x - metal_width / 2, low - 0.06, x + metal_width / 2, high + 0.06)
         stripes.append((net, metal))
 
     # gate fingers
     gates = []
     for k in range(len(nets) - 1):
         x = x0 + (k + 0.5) * step
-        gates.append(rect(cell, "poly", x - length / 2, y0 - poly_below, x + length / 2, y0 + width + poly_above))
+        box = db.DBox(snap(x - length / 2), snap(y0 - poly_below), snap(x + length / 2), snap(y0 + width + poly_above))
+        gates.append(box if k in skip else rect(cell, "poly", box.left, box.bottom, box.right, box.top))
     return Row(diff, stripes, gates)
 
 
