@@ -90,7 +90,7 @@ def layout_counts() -> dict:
 
     # VOUT bands along the rows and the spines at the array's sides, all met3
     met3 = [polygon.bbox().to_dtype(layout.dbu) for polygon in region("ols_power_switch", "met3").each()]
-    bands = [box for box in met3 if box.width() > 20 * box.height()]
+    bands = [box for box in met3 if box.width() > 3 * box.height() and box.width() > 40]
     spines = [box for box in met3 if box.height() > 10 * box.width() and box.width() > 2]
     return {"unit_licons": unit_licons, "unit_mcons": unit_mcons, "stripe_licons": stripe_licons,
             "bands": bands, "spines": spines}
