@@ -22,11 +22,11 @@ drain. The amplifier in ``ols_ctrl`` compares SNS (the RS/MS node) with
 REF = VIN - IREF RREF and moves GATE until they are equal, so MS carries
 IREF RREF/RS and MP carries N times that.
 
-RP is not one resistor. MP is cut into 50 segments of 8 fingers, and each
+RP is not one resistor. MP is cut into 50 segments of 4 fingers, and each
 segment has its own pair of resistor units in its source (RP/50 each), so the
 degeneration is a ballast per segment. The ratio is the same: every segment
-carries IREF RREF/(RP 50), and MS with RS sits in a segment of its own (the
-sense span below). The reason is the cost of simulating the extracted block
+carries IREF RREF/(RP 50), and MS with RS sits in a column of its own (the
+sense column below). The reason is the cost of simulating the extracted block
 (Simulation cost, below).
 
 RP, RS and RREF are drawn from one resistor unit, so every ratio is a ratio of
@@ -36,7 +36,8 @@ series for RREF, N = P S and the limit is
     I_lim = IREF K P (1 + 1/N) = 2 uA x 249 x 100 x 1.005 = 50.05 mA
 
 whatever the unit's resistance at a corner. The unit's own heads and contacts
-are part of every unit, so they cancel as well.
+are part of every unit, so they cancel as well. MS must be at least one whole
+finger, so with P = 100 and S = 2 a finger is MP's width over 200, 20 um.
 
 Devices
 ~~~~~~~
@@ -50,23 +51,29 @@ Devices
      - Role
    * - MP
      - pfet_01v8
-     - 400 fingers of 10 um at L 0.15 um, in 50 spans of 8 fingers over 3 rows
+     - 200 fingers of 20 um at L 0.15 um, in 50 spans of 4 fingers over 2 rows
+       of 13 columns
      - switch, 50 source segments, drain VOUT, body VIN
    * - MS
      - pfet_01v8
-     - 2 fingers of 10 um at L 0.15 um, at the centre of the sense span
+     - 1 finger of 20 um at L 0.15 um, beside the SNS stripe of the sense
+       column
      - sense copy, source SNS, drain VOUT
+   * - MO
+     - pfet_01v8
+     - 1 finger of 20 um at L 0.15 um on the other side of the SNS stripe
+     - held off with its gate on VIN, source SNS, drain VOUT
    * - MD
      - pfet_01v8
-     - 6 fingers of 10 um at L 0.15 um beside MS, source and drain on VOUT
-     - dummies of the sense span, gate on GATE
+     - 6 fingers of 20 um at L 0.15 um, source and drain on VOUT
+     - dummies of the sense column, gate on GATE
    * - RP
      - res_generic_po
      - 100 units, 2 in parallel in the source of each span
      - VIN to each segment
    * - RS
      - res_generic_po
-     - 2 units in series, the two units of the sense span
+     - 2 units in series, under the sense column
      - VIN (Kelvin point) to SNS
    * - RREF
      - res_generic_po
@@ -81,8 +88,9 @@ Devices
      - 8 n+ fingers of 4 x 30 um in their own p-tap ring
      - clamps VOUT below VSS
 
-The dummies add 60 um of gate to GATE (1.5% of MP's), which the loop model
-must count in GATE's capacitance.
+The dummies add 120 um of gate to GATE (3% of MP's), which the loop model
+must count in GATE's capacitance. MO's gate is on VIN, so it adds nothing to
+GATE.
 
 The resistor unit
 ~~~~~~~~~~~~~~~~~
@@ -106,36 +114,54 @@ each poly contact is about 150 ohm, so the 22 contacts of a head add about
 The switch array
 ~~~~~~~~~~~~~~~~
 
-The array has 3 rows of 17 spans. A span is 8 fingers at a 0.56 um stripe
-pitch, which is exactly one resistor unit pitch (4.48 um), with drain stripes
-on the span boundaries and every source stripe shared by two fingers. Under
-each span sit its two units, one above the other, bodies vertical. The bottom
-head of each unit is on VIN and its top head feeds the span: a met2 link runs
-from each top head (the lower unit's over the upper unit) into a met2 band
-across the bottom of the row, which joins the span's 4 source stripes. No wire
-joins the sources of two spans.
+The array has 2 rows of 13 columns (``layout/switch.py``). A column is
+8 fingers of 20 um at a 0.56 um stripe pitch, which is exactly one resistor
+unit pitch (4.48 um), with drain stripes on even positions, so the column
+boundaries are drains, and every source stripe shared by two fingers. The
+fingers of a column form two spans of four. Two units stacked under the
+column feed its left span, and two stacked over it feed its right span, so a
+column is two segments.
 
-From the bottom, a row is: the lower unit, a 0.6 um gap, the upper unit, the
-n-tap piece of each span, the poly gate bar, and the 10 um diffusion. The row
-pitch is 25.7 um. Each row of fingers sits in an n-well of its own with its
-tap pieces, so no p+ diffusion is more than about 11 um from a tap (Magic's
-LU.3 allows 15 um). The units sit on the p-substrate between the wells.
+The two units of a side stand end to end. Their VIN heads are at the outer
+ends, one next to the row and one furthest from it, and their span heads meet
+in the middle, where one met1 pad joins them. A met2 strap runs from that
+joint over the inner unit into a short met2 band just off the diffusion, and
+the span's two source stripes run out on met1 over the gate bar to meet it.
+No wire joins the sources of two spans.
 
-The drains of a span join on a met2 piece across the middle of the row, and
-one line of via2 blocks takes them up to a 3 um met3 VOUT band along the row.
-The bands run out at both ends of the array into 8 um met3 spines, which run
-down over the rings into the VOUT bus, with the clamp diode under the bus.
+A row from the bottom is: two units, the space for an n-tap piece, the poly
+gate bar, the 20 um diffusion, the space where the off finger's gate is
+contacted, the space for an n-tap piece, and two units. The row pitch is
+50.8 um. Each row of fingers sits in an n-well of its own with its tap pieces.
+A tap piece is 0.7 um long, at the left end of its column, and the pieces
+alternate between the two sides of a row from column to column. No p+
+diffusion is then more than about 11.5 um from a tap contact (Magic's LU.3
+allows 15 um), where taps on one side only would leave the far end of a
+20 um finger about 21 um away. The units sit on the p-substrate between the
+wells.
+
+The drains of a column join on a met2 piece that covers the diffusion from
+1.6 um above its bottom edge to 0.3 um below its top, with a via1 column down
+every drain stripe, and one line of via2 blocks takes them up to an 18 um
+met3 VOUT band over the row. The bands run out at both ends of the array into
+8 um met3 spines, which run down over the rings into the VOUT bus, with the
+clamp diode under the bus.
+
 Each row's gate bar is poly alone, contacted only at its left end, where a
-met2 spine joins the three bars and runs to the GATE pin. The bar is about
-11 kohm end to end. In an RC ladder of the bar the gate of the mean finger
-lags by 0.55 deg at 230 kHz (layout review), and no DC flows in GATE.
+met2 spine joins the two bars and runs to the GATE pin. A bar is about
+9.5 kohm end to end and carries 104 fingers, where a bar of the previous array
+carried 136 fingers of half the width through 11 kohm, so by the same RC
+ladder estimate the gate of the mean finger lags by about 0.7 deg at 230 kHz
+(0.55 deg before). A 20 um finger's own poly is about 6.4 kohm, small beside
+the bar, and no DC flows in GATE.
 
 VIN comes down from a met5 plate over the array. Each row has a met4 rail
-over its two rows of units, split in two at the Kelvin lane, and each half
-rail reaches the plate through two via4 blocks near its ends. In each span the
-bottom heads of both units and the tap piece join on met3 and reach the rail
-through one via3 block. The plate runs on over the rings into the VIN bus,
-where the VIN pin sits, and CREF's bottom plate joins the bus.
+over the units on each side, and the rails of the upper row are split in two
+at the Kelvin lane. Each rail or half rail reaches the plate through two via4
+blocks near its ends. On each side of a column the two VIN heads and the tap
+piece, where there is one, join on met3 and reach the rail through one via3
+block. The plate runs on over the rings into the VIN bus, where the VIN pin
+sits, and CREF's bottom plate joins the bus.
 
 MP sits in an n-tap ring tied to VIN, inside a p-tap ring tied to VSS, both
 contacted all the way round (licons at a 0.65 um pitch). The n-ring has an
@@ -149,40 +175,74 @@ most 1.0 um apart along its centre line and an li loop over them. The fault
 must fail on it. The check does not trace a ring to its supply, so a missing
 n-ring tie would pass it (row ``case:ring_tie`` in ``signoff/pending``).
 
-The sense span
-~~~~~~~~~~~~~~
+The sense column
+~~~~~~~~~~~~~~~~
 
-The centre span of the middle row holds MS and RS. Its stripes are all on
-VOUT except the centre one, which is SNS, so MS is the finger pair on either
-side of that stripe and has exactly the contacts and neighbours of two inner
-MP fingers. The other six fingers of the span have source and drain on VOUT.
-Its two units are RS in series: the lower unit's bottom head is the Kelvin
-point, its top head joins the upper unit's bottom head on met1, and the upper
-unit's top head feeds the SNS stripe. Per unit of conductance, MS has the
-same finger width as a segment (4 fingers per unit), so the sense span is a
-copy of an MP segment at 1/8 of its current.
+The centre column of the upper row holds MS and RS, with RS in the unit slots
+under it, next to the middle of the array, and no units over it. Its stripes
+are all on VOUT except the centre one, which is SNS. MS is the finger to the
+left of that stripe. The finger to its right is MO, whose poly stops short of
+the gate bar and is contacted over the row, where li ties it to the tap piece,
+so it is off and the SNS stripe serves MS alone. MS thus has the stripes,
+neighbours and continuous diffusion of an inner MP finger. The other six
+fingers of the column have source and drain on VOUT.
 
-A met4 lane runs from the Kelvin point up the sense span and on to RREF's top
-(under the VIN bus on met2), so SNS and REF both hang from RS's own top head
-and a drop in VIN does not reach their difference. SNS leaves on met4 over the
-middle row's VOUT band, which shields it from the sources, to the left edge.
-Its tap is a riser from RS's top head, and MS's current runs on from there
-through a met2 meander to the SNS stripe (see the trim below).
+RS is the column's two units in series: the outer head of the outer unit is
+the Kelvin point, the joint in the middle carries RS's midpoint, and the inner
+head feeds MS. Per unit of conductance MS has the same finger width as a
+segment (2 fingers per unit), so the sense column is a copy of a segment at a
+quarter of its current.
+
+A met4 lane runs from the Kelvin point up the sense column and on to RREF's
+top (under the VIN bus on met2), so SNS and REF both hang from RS's own head
+and a drop in VIN does not reach their difference. SNS leaves on met4 over
+the upper row's VOUT band, which shields it from the sources, to the left
+edge, and runs down the edge to its pin, which is placed at the height where
+``ols_ctrl``'s SNS exit faces it (``EXIT_HEIGHTS`` in ``ols_ctrl.py``), as is
+the GATE pin. The SNS tap is a riser from RS's inner head, and MS's current
+runs on from there through a met2 meander to the SNS stripe's band (see the
+trim below).
+
+The SNS stripe is fed from one end and serves one finger, where every MP
+source stripe is fed from one end and serves two, so MS's own stripe drops
+half as much per finger as an MP stripe. The trim makes up for that among the
+other drops it copies.
 
 Measured
 ~~~~~~~~
 
-``ols_power`` is clean in the kit's DRC (KLayout deck and Magic's full rules),
-matches its netlist in LVS with pins and device sizes (50 MP segments of
-8 fingers, 100 RP units, MS, the dummies as one device, RS, RREF, CREF and
-DCL), and passes the LEF check. Its area is 29,697 um2 (27,275 um2 for the
-first layout), most of the growth in the 8 um VOUT spines. The on-resistance
-below is the ``ron`` bench (10 mA from VIN to VOUT with GATE held at VSS) on
-the netlist that ``signoff`` extracts with wire resistance, from the
-sign-off run of ``make test`` on this release. The first layout gave 2.115
-(tt) and 2.497 ohm (ss_hot).
+``signoff run signoff/limiter.toml --only drc,lvs,pex,lef -j 2`` at e6a8748
+passes for all three cells: ``ols_power`` is clean in the kit's DRC (KLayout
+deck and Magic's full rules), matches its netlist in LVS with pins and device
+sizes (50 MP segments of 4 fingers, 100 RP units, MS, MO, the dummies as one
+device, RS, RREF, CREF and DCL), and passes the LEF check. The same command
+gave these areas, and ``signoff extract`` the device lines of the extraction.
 
 .. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous array (d823f07)
+     - This array (e6a8748)
+   * - ``ols_power`` area
+     - 29,697 um2 (103.0 x 288.4 um)
+     - 26,871 um2 (85.8 x 313.2 um)
+   * - ``ols_limiter`` area
+     - 46,887 um2
+     - 45,542 um2
+   * - MOS fingers in the extracted ``ols_power``
+     - 408
+     - 208
+   * - device lines in the extracted ``ols_power``
+     - 805
+     - 605
+
+The on-resistance below is the ``ron`` bench (10 mA from VIN to VOUT of the
+enabled ``ols_limiter``) from ``signoff sim signoff/limiter.toml ron --corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot``, on a checkout of each
+commit.
+
+.. list-table:: On-resistance of the whole block (ohm), at most 3
    :header-rows: 1
 
    * - Corner
@@ -193,37 +253,46 @@ sign-off run of ``make test`` on this release. The first layout gave 2.115
      - ss_hot
      - ff_cold
      - ff_hot
-   * - ron (ohm), at most 3
-     - 2.233
-     - 2.177
-     - 2.308
-     - 2.517
-     - 2.615
-     - 1.965
-     - 2.091
+   * - previous array (d823f07)
+     - 2.2815
+     - 2.2207
+     - 2.3630
+     - 2.6135
+     - 2.7148
+     - 1.9855
+     - 2.1215
+   * - this array (e6a8748)
+     - 2.2714
+     - 2.2110
+     - 2.3525
+     - 2.6038
+     - 2.7032
+     - 1.9761
+     - 2.1118
 
-The hand calculation in ``tests/test_ron_hand.py`` gives 1.98 ohm at tt: the
-channel of one finger from a single-device run (328.6 ohm, so 0.821 ohm for
-400 fingers), RP from a single-resistor run of the body (61.1 ohm) with two
-heads of 22 poly contacts at Magic's 152 ohm (0.759 ohm for 100 units), the
-p+ contacts of MP's stripes at Magic's 585 ohm (0.196 ohm), and the VOUT
-bands and spines (0.208 ohm). Extraction is 13% higher, mostly from the
-spreading in the contact heads and stripes that the hand sum leaves out, and
-from the VOUT bus, which it also leaves out. The test holds the two within a
-factor of 1.3.
-The metal is more than in the first layout, where met3 straps ran straight
-from the array into the VOUT bus. The reviewer of this layout estimated about
-2.95 ohm at ss_hot with Magic's high-corner contact and sheet values and the
-metal at 125 C, which signoff's extraction does not use (row
-``case:ron_high_corner``).
+Every corner reads about 0.01 ohm lower. The 20 um source stripes, each fed
+from one end, cost more than the 10 um ones did, and the 18 um VOUT bands
+gain it back. A first draft with each span fed from both ends read 2.662 ohm
+at ss_hot, but it was dearer to simulate (attempt 1 below).
+
+The hand calculation in ``tests/test_ron_hand.py`` gives 1.96 ohm at tt: the
+channel of one 20 um finger from a single-device run (164.4 ohm, so 0.822 ohm
+for 200 fingers), RP from a single-resistor run of the body (61.1 ohm) with
+two heads of 22 poly contacts at Magic's 152 ohm (0.759 ohm for 100 units),
+the p+ contacts of MP's stripes at Magic's 585 ohm (0.192 ohm), and the VOUT
+bands and spines (0.190 ohm). The extraction reads 16% higher (2.271 ohm),
+mostly from the stripes and the contact heads, which the hand sum leaves out,
+and from the VOUT bus, which it also leaves out. The test holds the two within
+a factor of 1.3. We ran its calculation against the ``ron`` figure above, not
+against a sign-off run. The review's estimate of about 2.95 ohm at ss_hot with
+Magic's high-corner contact and sheet values was made for an earlier array and
+has not been redone (row ``case:ron_high_corner``).
 
 Wire resistance in this extraction depends on how cuts are drawn. Magic lumps
 a merged cut array into one node and treats the metals above and below it as
 one sheet, so a long overlap filled with one array extracts as a single metal.
 Our via stacks and bus joints therefore use square blocks of at most 3 x 3
-cuts, spaced wider than Magic merges them. Each MP finger also has a licon at
-its middle, without which Magic gives a stripe about 177 ohm instead of about
-24 ohm.
+cuts, spaced wider than Magic merges them.
 
 Two figures of this extraction are known to read away from the hand values.
 CREF extracts at 5.22 pF against 5.00 pF from the model, because Magic counts
@@ -237,272 +306,250 @@ Simulation cost
 
 Every transient bench of the block runs on the netlist that ``signoff``
 extracts with wire resistance. Signoff reduces Magic's resistor network to
-the device terminals, and a net whose wires form a mesh between hundreds of
+the device terminals, and a net whose wires form a mesh between many
 terminals reduces to dense blocks that ngspice then factorises at every
-Newton step. The first ``ols_power`` did exactly that, and its 6 us reference
-transient spent 82% of its time in factorisation. The layout above is drawn
-so that every net is a tree or a short rail: the sources are 50 small
-segments, VIN reaches each row through its own rail and meets the other rows
-only on the met5 plate, GATE is three poly bars on one spine, and the drains
-leave each row on one band.
+Newton step. Signoff also hangs each net's capacitance on four of its nodes
+and joins those nodes pairwise for every coupling between two nets, so every
+segment is tied to four nodes each of VIN, VOUT and GATE. The array is drawn
+so that each net is a tree or a short rail: the sources are 50 small segments
+that touch no other segment, VIN reaches each side of a row through its own
+rail and meets the other rails only on the met5 plate, GATE is two poly bars
+on one spine, and the drains leave each row on one band.
 
-Two things we read off the extracted netlists decided the floor plan. Magic
-gives every finger's body a node on the n-tap straight above it in the same
-well, and joins the taps of one well through the well's resistance, so with
-one well, a ring and strips across it, all 400 bodies formed one mesh with
-the ring and the strips. The rows now have wells of their own and the ring a
-well frame of its own. Second, in the netlist that signoff writes each net's
-capacitance sits on four of its nodes and the coupling between two nets joins
-those nodes pairwise, so every small net touches four nodes of each large
-net. Fewer small nets (50 segments instead of 100) and no SNS wire over the
-sources made that coupling cheaper.
+What we read off the extracted netlists decided the details. A span's band
+lying over the diffusion coupled to the other span's source stripes beside it
+(0.1 fF in Magic's extraction), and each such coupling ties two segments
+together in the matrix, so the bands lie off the diffusion. Magic hangs every
+finger's body on the row's n-well and ties the tap pieces together through
+it, and with tap strips contacted all along both sides of a row that ladder
+reduced to one dense block per row, so the tap pieces are short, contacted
+once and placed on alternate sides. The two units of a side meet at one
+joint, so a segment's network has few nodes (9 resistors on 8 or 9 nodes, 6
+of them device terminals, against 18 to 20 on 14 or 15, 10 of them
+terminals, before).
 
 ``make rcgroups`` groups the resistors of Magic's own network by the layout
 region they lie in, and the simulated netlist by net
 (``orglimitsizer.rcgroups``, reading the folder that ``signoff extract``
-writes). The first layout is the main branch at e7e8c22.
+writes). Magic's own network grew with the longer contact columns of the
+20 um stripes, while the netlist that is simulated halved.
 
-.. list-table:: Magic's own network by region
+.. list-table:: Magic's own network by region (resistors on nodes)
    :header-rows: 1
 
    * - Region
-     - First layout, resistors
-     - First layout, nodes
-     - This layout, resistors
-     - This layout, nodes
-   * - switch array (with the units in this layout)
-     - 39,627
-     - 23,929
-     - 27,141
-     - 17,306
+     - Previous array (d823f07)
+     - This array (e6a8748)
+   * - switch array
+     - 26,829 on 16,996
+     - 41,969 on 25,172
    * - guard rings
-     - 8,155
-     - 5,217
-     - 6,696
-     - 4,112
+     - 6,696 on 4,112
+     - 6,940 on 4,262
    * - clamp diode
-     - 7,676
-     - 4,596
-     - 7,313
-     - 4,677
-   * - RP/RS bank
-     - 4,669
-     - 3,152
-     - none
-     - none
-   * - RREF
-     - 387
-     - 636
-     - 387
-     - 636
-   * - buses, straps and pins of the top cell
-     - 159
-     - 6
-     - 145
-     - 7
-   * - CREF
-     - 5
-     - 7
-     - 5
-     - 6
+     - 7,313 on 4,677
+     - 7,313 on 4,677
+   * - units of the array
+     - 312 on 310
+     - 301 on 298
+   * - RREF and its units
+     - 387 on 636
+     - 387 on 636
+   * - buses, straps and pins, CREF
+     - 150 on 13
+     - 151 on 14
    * - total
-     - 60,678
-     - 37,543
-     - 41,687
-     - 26,744
+     - 41,687 on 26,744
+     - 57,061 on 35,059
 
-.. list-table:: Simulated netlist by net
+.. list-table:: Simulated netlist by net (wire resistors on nodes)
    :header-rows: 1
 
    * - Net
-     - First layout, resistors
-     - First layout, nodes
-     - This layout, resistors
-     - This layout, nodes
+     - Previous array (d823f07)
+     - This array (e6a8748)
    * - VIN
-     - 6,448
-     - 386
-     - 3,253
-     - 651
-   * - sources (one net sp, 50 segments here)
-     - 4,244
-     - 683
-     - 20 per segment
-     - 15 per segment
-   * - GATE
-     - 4,179
-     - 574
-     - 1,126
-     - 509
+     - 3,253 on 651
+     - 647 on 352
    * - VOUT
-     - 1,499
-     - 511
-     - 1,461
-     - 523
+     - 1,461 on 523
+     - 1,649 on 291
+   * - GATE
+     - 1,126 on 509
+     - 580 on 258
+   * - each of the 50 segments
+     - 18 to 20 on 14 or 15
+     - 9 on 8 or 9
    * - all nets
-     - 16,803
-     - 2,804
-     - 7,258
-     - 3,076
+     - 7,255 on 3,075
+     - 3,757 on 1,991
+   * - capacitors
+     - 2,603
+     - 2,866
 
 ``make simcost`` runs the reference transient of the plan on the extracted
 ``ols_power`` (``benches/aid/simcost.sp``): an ideal amplifier drives GATE
 from 300 (REF - SNS) through 100 kohm with 500 pF from GATE to VIN, IREF
 ramps from 0 to 2 uA between 1 and 3 us, and VOUT is shorted by 0.1 ohm
 through 20 uH with ``cdom``, at tt, with 20 ns steps. It is a design aid and
-not a test. This machine's speed drifted by a factor of up to 2.5 within the
-session, so we give each pair of figures from runs made one after the other.
+not a test. This machine's speed drifts by a factor of up to 2.5 within hours,
+so each figure below comes from runs made one after the other in one session
+(``python -m orglimitsizer.simcost`` on the extraction of each commit, one
+ngspice thread, the machine shared with other work), in the order given.
 
-.. list-table::
+.. list-table:: Reference transient of ``make simcost``, tt, 20 ns steps
    :header-rows: 1
 
-   * - Run (tt, 20 ns steps)
-     - First layout
-     - This layout
-   * - 6 us, transient analysis, one run after the other at 22:01
-     - 184.8 s (162.6 s factorisation)
-     - 36.5 s (21.4 s factorisation)
-   * - 6 us, transient analysis, at 20:58 and at 21:31 (attempt 4 below;
-       run one after the other at 22:13, this layout took 40.9 s and
-       attempt 4 43.9 s)
-     - 129.8 s
-     - 15.9 s
-   * - 40 us, CPU in all
-     - 876.5 s at 21:01
-     - 114.5 s at 21:33 (attempt 4); 269.1 s at 22:06, beside another
-       40 us run and a CI run
-   * - fill-ins of the LU factors
-     - 137,877
-     - 59,898
+   * - Run, in order
+     - Previous array (d823f07)
+     - This array (e6a8748)
+   * - 6 us, CPU in all (transient analysis, factorisation)
+     - 17.6 s (11.8 s, 6.8 s), then 14.5 s (9.3 s, 5.2 s)
+     - 10.8 s (5.7 s, 3.5 s), then 10.8 s (5.9 s, 3.5 s)
+   * - 40 us, CPU in all (transient analysis)
+     - 75.4 s (70.6 s), then 75.1 s (68.2 s)
+     - 41.4 s (36.3 s), then 39.9 s (36.0 s)
+   * - equations and fill-ins of the LU factors
+     - 5,130 and 59,685
+     - 3,046 and 35,733
    * - settled load current at 40 us
-     - 48.08 mA
-     - 48.82 mA
+     - 50.00 mA
+     - 50.14 mA
 
-The targets were at most 10 s of transient analysis for the 6 us run and
-80 CPU-s for the 40 us run. Neither is met, and both stand in
-``signoff/pending`` with these figures. The attempts, each extracted and
-timed the same way:
+The figure that counts for the sign-off is one ``short`` run at tt through
+20 uH (85 us) on the two halves side by side, ``ols_power`` extracted with
+wire resistance and ``ols_ctrl`` with capacitance only. We ran ``signoff sim``
+on such a configuration for each commit and then ran the deck and netlist it
+wrote again with ngspice alone, one run at a time, in the order given. The
+CPU time is user time of the ngspice process.
+
+.. list-table:: One ``short`` run at tt through 20 uH on the two halves
+   :header-rows: 1
+
+   * - Figure
+     - Previous array (d823f07)
+     - This array (e6a8748)
+   * - CPU, first session (order: previous, this, this, previous)
+     - 49.4 s and 50.6 s
+     - 29.3 s and 30.0 s
+   * - CPU, second session 13 minutes later (same order)
+     - 52.1 s and 42.1 s
+     - 24.1 s and 26.1 s
+   * - equations and fill-ins
+     - 6,131 and 60,918
+     - 4,047 and 36,252
+   * - settled limit, lowest VOUT after EN falls
+     - 50.510 mA, -0.0963 V
+     - 50.666 mA, -0.0966 V
+
+Over the four runs of each, the new array takes 0.56 of the time of the
+previous one (27.4 s against 48.6 s on average), and 24.1 to 30.0 s in these
+sessions. The attempts, each extracted and timed the same way; where two
+variants were run at once on the two cores, both figures are given.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - What changed
-     - Fill-ins
-     - Result
+     - ``short`` on the halves, CPU
    * - 1
-     - RP units under the rows, one unit per segment of 4 fingers, a met4
-       VIN strap down every column, one n-well for the whole array with the
-       ring and tap strips in it
-     - not kept
-     - 6 us run 202 s, worse than the first layout: the VIN strap of every
-       column joined all rows, and the bodies meshed with the ring and strips
+     - 2 rows of 13 columns of 20 um fingers, each span fed from both ends by
+       one unit under it and one over it, bands over the diffusion, 13 um VOUT
+       bands
+     - 46.9 s, against 45.3 s for d823f07 ten minutes earlier; no gain, because
+       each span's link crossed the other span's unit head and the bands
+       coupled to the other span's stripes
    * - 2
-     - rows in wells of their own, the n-ring in a well frame of its own
-     - not kept
-     - 6 us run 35.9 s against 129.8 s for the first layout
+     - each span fed from one side by both units there, met1 stripes 0.40 um,
+       bands moved off the diffusion
+     - 42.8 s
    * - 3
-     - VIN per row on met4 rails meeting on a met5 plate; gate bars
-       contacted at one end only; both units of a span under the row
-     - 74,133
-     - fill-ins halved
+     - the two units of a side end to end with their span heads joined
+     - 51.6 s against 66.0 s for d823f07, run at once
    * - 4
-     - two units per segment (50 segments), SNS moved over the VOUT band,
-       VOUT bands 3 um
-     - 60,458
-     - 6 us run 15.9 s (21:31) and 40 us run 97 s of transient analysis;
-       with 8 um VOUT spines and thinned ring cuts this is the layout above
+     - tap strips contacted at their ends only
+     - 34.2 s against 52.7 s for d823f07, run at once
    * - 5
-     - n-tap pieces above the rows, fed by met4 teeth from the rails
-     - 75,387
-     - no gain, and the teeth cross the SNS line; dropped
+     - tap pieces cut to 0.7 um at the left of each column
+     - 21.6 and 21.9 s against 23.3 and 24.0 s for attempt 4, run at once
    * - 6
-     - four units per segment (26 segments)
-     - about the same
-     - no gain measured; dropped
+     - one via2 block per drain piece, or a merged line of via2 cuts
+     - 7 to 9% and 4 to 8% slower than attempt 7, run at once; dropped
+   * - 7
+     - tap pieces on alternate sides of each row
+     - 22.9 and 27.2 s against 23.5 and 28.4 s for attempt 5, run at once;
+       with the trim set and full met1 on the tap pieces, this is the array
+       above
 
-What is left is mostly the 408 finger devices themselves: with every segment
-merged into one node the 1 us form factorises about 2.4 times faster, and
-ngspice loads the devices for about a quarter of the run. Fewer, wider
-fingers would cut both, but MS would then be one finger of 20 um (N = 200) or
-N would change, which is a change of the plan.
+What is left is mostly signoff's own spreading of capacitance and the
+structure every row shares. We changed copies of the netlists (experiments,
+not layouts) and ran them the same way, two at a time. On attempt 2, which
+took 39 to 42 s as drawn, the run took 15.6 s with no coupling capacitors in
+``ols_power`` at all, 22.0 s with each segment's share of every coupling on
+one of its nodes, and 26.0 s with one node each for the coupling of VIN, VOUT
+and GATE. On attempt 4, which took 27.2 s as drawn in that hour, it took
+18.1 s with every finger's body on one VIN node and 17.7 s with VOUT as one
+node. Every
+segment touches VIN through its diffusion in the well, GATE through its
+fingers and VOUT through its drain stripes, so no drawing removes those
+couplings, and removing the couplings between neighbouring segments made no
+difference on attempt 4.
 
 Known weakness of the sense copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MS's source path carries a met2 meander that copies the metal drop of the MP
-segments. RS's top head rises on a 1 um met2 riser to the SNS tap (the landing
-of the met4 SNS line), and from the riser's side the meander runs 8 times
-across the sense span, 0.14 um wide at a 0.28 um pitch, and ends in a stub over
-the via1 column of the SNS stripe. In the extraction it adds 17.2 ohm between
-the tap and MS's fingers (41.2 ohm against 24.0 ohm without it), which is
-4.2 mV at the 0.246 mA of MS. The tap is ahead of the meander, so the trim
-does not change MS's current, only the source voltage that the segments
-copy. The 0.25 mA in 0.14 um of met2 is 1.8 mA/um, under the kit's average
-limit of 2.8 mA/um at 90 C. The geometry is in ``layout/switch.py``, and the
-netlist has no device for it.
+MS's source path carries a met2 meander that copies the drops of the MP
+segments. RS's inner head rises on a 1 um met2 riser to the SNS tap (the
+landing of the met4 SNS line). From the riser's outer end the meander runs
+12 times across the sense column, 0.14 um wide at a 0.28 um pitch, stacked
+outwards from the SNS stripe's band over RS's inner unit, and ends in a stub
+over the SNS stripe's via1 column. The tap is ahead of the meander, so the
+trim does not change MS's current, only the source voltage that the segments
+copy. The 0.25 mA of MS in 0.14 um of met2 is 1.8 mA/um, under the kit's
+average limit of 2.8 mA/um at 90 C. The geometry is in ``layout/switch.py``,
+and the netlist has no device for it. ``tests/test_power_layout.py`` holds
+the meander over RS's inner unit and to an even run count.
 
-Without the trim the ideal-loop limit sat 2.1 to 2.8% low. We found the
-missing drop in the operating point at tt with
-``python -m orglimitsizer.sensecopy --corner tt --breakdown``
-(``orglimitsizer.sensepath``). It reads every node voltage of the run, takes
-the current of each unit from the wire currents at its terminals, and reads
-the Kelvin point at the top end of RREF, where only IREF flows.
+With the 8 runs of the previous array, a draft of this array put the
+ideal-loop limit 0.94 to 1.32% low at every corner. ``python -m orglimitsizer.sensecopy
+--corner tt --breakdown`` (``orglimitsizer.sensepath``) reads every node
+voltage of the operating point at tt, takes the current of each unit from the
+wire currents at its terminals, and reads the Kelvin point at the top end of
+RREF, where only IREF flows. It passes over the dummies and over MO, whose
+gate is on VIN.
 
-.. list-table:: Sense paths at tt, before and after the trim
+.. list-table:: Sense paths at tt, with 8 and with 12 runs
    :header-rows: 1
 
    * - Figure
-     - Before
-     - After
+     - 8 runs
+     - 12 runs
    * - MS current, 249.0 uA from the unit counts
-     - 246.44 uA
-     - 245.98 uA
+     - 249.97 uA
+     - 249.97 uA
    * - Kelvin point to the SNS tap, 170.31 ohm for two RREF units
-     - 172.08 ohm
-     - 172.40 ohm
-   * - SNS tap to MS's fingers
-     - 24.02 ohm
-     - 41.24 ohm
+     - 169.64 ohm
+     - 169.64 ohm
+   * - SNS tap to MS's finger
+     - 33.97 ohm
+     - 42.84 ohm
    * - segment current over MS's, 4 from the fingers
-     - 3.941 (3.938 to 3.949)
-     - 4.046 (4.043 to 4.054)
+     - 3.940 (3.918 to 3.956)
+     - 3.993 (3.971 to 4.009)
    * - segments' sources above MS's
-     - -1.51 mV
-     - +1.48 mV
+     - -1.60 mV
+     - -0.09 mV
    * - Kelvin point to the segments' units
-     - 8.04 mV (7.68 to 8.34)
-     - 8.24 mV (7.88 to 8.55)
+     - 7.41 mV (6.43 to 8.20)
+     - 7.52 mV (6.53 to 8.32)
 
-Two parts make up the shortfall before the trim:
-
-- MS carried 1.0% less than the unit counts give, because the SNS tap sits
-  1.8 ohm further from the Kelvin point than two RREF units (85.15 ohm each,
-  61.1 ohm of body and 24.0 ohm of heads and contacts). Most of the
-  difference is the Kelvin head, which reads 14.2 ohm from the lane's landing
-  against 11.7 ohm for a head of RS's middle joint.
-- The sources of the MP segments sat 1.51 mV below MS's, so each segment
-  carried 1.5% less than 4 times MS. Referred to the segment's current, its
-  path from the Kelvin point has 20.8 ohm beside the body (8.3 ohm to the
-  units' VIN ends and 12.5 ohm from their top ends to the fingers), and MS's
-  path has 18.5 ohm. The heads cancel in that comparison (MS has four at its
-  current and a segment two per unit at twice it), so the 2.3 ohm (2.2 mV at
-  0.97 mA) is metal. Most of it lies between the Kelvin point and the
-  segments' heads, because the Kelvin lane lands on RS's head beyond the
-  sense span's own via stack, while each segment's current passes its rail,
-  via stacks and met3 joint. Of the 7.7 to 8.3 mV from the Kelvin point to a
-  segment's units, the head itself accounts for 5.7 to 6.9 mV.
-
-Drain metal matters little. In a copy of the extracted netlist with every
-VOUT wire resistor divided by 10^4 the tt limit moves by 0.08 mA, and with
-every wire resistor divided the same way it reads 50.05 mA, so the devices
-alone copy exactly.
-
-A trim after the tap must make up both parts, and the run count was set from
-the ideal-loop limit. MS's source now sits 1.48 mV below the segments', so
-MP carries 202.3 times MS, which cancels the 1.0% shortfall in MS's own
-current. The trim is larger than those 3 mV (4.2 mV), because the segments'
-own drops grow with the current it adds.
+MS now carries 0.4% more than the unit counts give, because the SNS tap sits
+0.7 ohm nearer the Kelvin point than two RREF units, so a segment needs a
+little less than 4 times MS's current. With 12 runs the segments' sources sit
+level with MS's, MP carries 199.6 times MS, and the limit reads 0.2 to 0.3%
+high at six corners. At the rate between 8 and 12 runs, 10 runs would sit
+about 0.4% low (not run).
 
 ``make sensecopy`` gives the figures below (``orglimitsizer.sensecopy`` with
 ``benches/aid/sensecopy.sp``). It closes the loop around the extracted
@@ -510,95 +557,76 @@ own drops grow with the current it adds.
 REF, loads VOUT with ``rhard`` and ``cdom`` from the limits file, and finds the
 operating point at each of its seven corners. The corrected limit removes the
 amplifier's own offset, (GATE - VIN/2)/10^4, by scaling the load current from
-VIN - SNS back to VIN - REF. Before is the run at d35c74d (the layout of
-bbc4996), and after is the run at 0e8aed6, which a run at 960ad82 repeated to
-the last digit.
+VIN - SNS back to VIN - REF. Both runs used ``--jobs 2`` in place of the
+target's four at once, on the extraction of each commit.
 
 .. list-table:: Ideal-loop limit into 0.1 ohm, corrected for the amplifier's offset
    :header-rows: 1
 
    * - Corner
-     - Before (mA)
+     - Previous array (d823f07), mA
      - Error
-     - After (mA)
+     - This array (e6a8748), mA
      - Error
    * - tt
-     - 48.809
-     - -2.48%
      - 50.013
      - -0.07%
+     - 50.178
+     - +0.26%
    * - tt_cold
-     - 48.709
-     - -2.68%
      - 50.040
      - -0.02%
+     - 50.171
+     - +0.24%
    * - tt_hot
-     - 48.934
-     - -2.23%
      - 49.990
      - -0.12%
+     - 50.170
+     - +0.24%
    * - ss_cold
-     - 48.807
-     - -2.48%
      - 50.115
      - +0.13%
+     - 50.180
+     - +0.26%
    * - ss_hot
-     - 49.004
-     - -2.09%
      - 50.068
      - +0.04%
+     - 50.185
+     - +0.27%
    * - ff_cold
-     - 48.636
-     - -2.82%
      - 49.930
      - -0.24%
+     - 50.157
+     - +0.21%
    * - ff_hot
-     - 48.887
-     - -2.32%
      - 49.880
      - -0.34%
+     - 49.972
+     - -0.16%
 
-The spread over the corners fell from 0.37 to 0.24 mA. Each corner is one
-ngspice process on one thread, at most four at once, and takes 5 to 7 s, of
-which about 2 s is loading the netlist and 2 s the operating point. The deck
-does not clip the amplifier, because a clipped source stalls Newton at
-ss_cold and ngspice then falls back to gmin stepping for about a minute. It
-also sets reltol to 1e-6, since the default lets the operating point stop up
-to 1.8 mV short on nodes at VIN, and that moved the ff_cold limit by 0.1%.
+The spread over the corners is 0.214 mA (0.235 mA before). Each corner is one
+ngspice process on one thread and takes about 1 to 2 s. The deck does not
+clip the amplifier, because a clipped source stalls Newton at ss_cold and
+ngspice then falls back to gmin stepping for about a minute. It also sets
+reltol to 1e-6, since the default lets the operating point stop up to 1.8 mV
+short on nodes at VIN.
+
+With the real amplifier, ``signoff sim signoff/limiter.toml limit --samples
+0`` at e6a8748 reads 50.01 to 51.52 mA into 0.1 ohm and 49.66 to 51.37 mA into
+25 ohm over the seven corners (50.71 and 50.49 mA at tt), against 49.63 to
+51.47 mA in the sign-off run at 90b56ae. With the fault
+``sense_width_doubled`` applied to a copy (MS two fingers, RS and RP as they
+are) the same bench at tt read 31.99 mA into 0.1 ohm and 32.03 mA into 25 ohm,
+outside 42.5 to 57.5 mA.
 
 Note that wire resistors carry no temperature coefficient in signoff's
 extraction, so the corners above test the unit bodies and the devices, not
 the trim's own drift. In silicon the meander and the drops it copies are all
 back-end metal, so they should move together to first order, while a poly
-trim would follow the units instead. The ``limit`` bench of step 2 will
-measure the limit with the real amplifier. With the trim in place the
-on-resistance reads 2.233 ohm at tt and 2.615 ohm at ss_hot (``signoff sim``
-of ``ron`` at 0e8aed6), as before, and the area is unchanged.
-
-The trim does not make the block dearer to simulate. Its extraction has
-60,710 fill-ins against 60,162, and ``make simcost`` on the two netlists, run
-one after the other on this machine, gave the figures below. The second run
-of each pair was the faster one, which is this machine's drift and not the
-layout.
-
-.. list-table:: Reference transient of ``make simcost``, tt, 20 ns steps
-   :header-rows: 1
-
-   * - Run
-     - Without the trim (bbc4996)
-     - With the trim (0e8aed6)
-   * - 6 us, transient analysis, without the trim first
-     - 38.3 s
-     - 33.1 s
-   * - 6 us, transient analysis, with the trim first
-     - 36.0 s
-     - 40.0 s
-   * - 40 us, CPU in all, without the trim first
-     - 255.3 s
-     - 243.2 s
-   * - settled load current at 40 us
-     - 48.82 mA
-     - 50.00 mA
+trim would follow the units instead. MO keeps MS's diffusion continuous on
+both sides, so in silicon MS should see the same stress as an inner MP finger,
+which a sense finger at the end of a diffusion would not. The extraction
+models neither.
 
 ols_ctrl layout
 ---------------
@@ -710,7 +738,7 @@ gap, on the layer of the pin it reaches.
      - met5, into the VIN bus
 
 GATE is nearest ``ols_ctrl`` so that its exit crosses no other column. SNS and
-REF run side by side, and REF climbs about 154 um to its pin at the top of
+REF run side by side, and REF climbs about 176 um to its pin at the top of
 ``ols_power``. The generator refuses a placement in which two nets' wires in
 the gap touch or come closer than their metal's spacing.
 

@@ -33,10 +33,6 @@ class Switch(Checked):
                                  "so the sense column could not sit at the centre of its row")
 
     @property
-    def spans(self) -> int:
-        return self.rows * self.columns * COLUMN_SPANS
-
-    @property
     def sense_column(self) -> tuple[int, int]:
         """Row and column of MS with RS: the centre column of the row over the array's middle."""
         return self.rows // 2, self.columns // 2
