@@ -117,9 +117,9 @@ def hand_estimate() -> dict[str, float]:
     rp = (devices["body_ohm"] + 2 * head) / power.rp_parallel
     # half the stripe contacts are sources and half drains
     contacts = 2 * pdiff_contact / (counts["stripe_licons"] / 2)
-    # each band takes its row's drain current evenly along its length and gives
-    # it up at both ends, which costs a twelfth of its end-to-end resistance;
-    # the spines then carry the current from the middle row down to the bus
+    # Each band takes its row's drain current evenly along its length and gives
+    # it up at both ends, which costs a twelfth of its end-to-end resistance.
+    # The spines then carry the current down to the bus from the rows' mean height.
     bands, spines = counts["bands"], counts["spines"]
     per_band = sum(met3_sheet * box.width() / (12 * box.height()) for box in bands) / len(bands)
     middle = sum(box.center().y for box in bands) / len(bands)
