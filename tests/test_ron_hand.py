@@ -90,7 +90,7 @@ def layout_counts() -> dict:
 
     # VOUT bands along the rows and the spines at the array's sides, all met3
     met3 = [polygon.bbox().to_dtype(layout.dbu) for polygon in region("ols_power_switch", "met3").each()]
-    bands = [box for box in met3 if box.width() > 20 * box.height()]
+    bands = [box for box in met3 if box.width() > 3 * box.height() and box.width() > 40]
     spines = [box for box in met3 if box.height() > 10 * box.width() and box.width() > 2]
     return {"unit_licons": unit_licons, "unit_mcons": unit_mcons, "stripe_licons": stripe_licons,
             "bands": bands, "spines": spines}
@@ -117,9 +117,9 @@ def hand_estimate() -> dict[str, float]:
     rp = (devices["body_ohm"] + 2 * head) / power.rp_parallel
     # half the stripe contacts are sources and half drains
     contacts = 2 * pdiff_contact / (counts["stripe_licons"] / 2)
-    # each band takes its row's drain current evenly along its length and gives
-    # it up at both ends, which costs a twelfth of its end-to-end resistance;
-    # the spines then carry the current from the middle row down to the bus
+    # Each band takes its row's drain current evenly along its length and gives
+    # it up at both ends, which costs a twelfth of its end-to-end resistance.
+    # The spines then carry the current down to the bus from the rows' mean height.
     bands, spines = counts["bands"], counts["spines"]
     per_band = sum(met3_sheet * box.width() / (12 * box.height()) for box in bands) / len(bands)
     middle = sum(box.center().y for box in bands) / len(bands)
