@@ -11,8 +11,10 @@ The first table holds the findings of that review (the design review of the
 first plan, findings 1 to 7 and its smaller corrections). The second holds the
 cases of the second review of the plan, the third the faults that two further
 reviewers found in the rules we added for those cases, and the fourth finding
-8 of the third round. Then follow the review of the power half layout and the
-review of the detectors of ``ols_ctrl``. A covering test that does not exist
+8 of the third round. Then follow the review of the power half layout, the
+review of the detectors of ``ols_ctrl``, and the fourth round, which
+reviewed the plan's amendment for the whole block's cost, the wider fingers
+and the offset in the sizer. A covering test that does not exist
 yet names the step of the plan's order of work that builds it; every such
 test also stands as a row in ``signoff/pending``.
 
@@ -429,3 +431,99 @@ replica of IREF as the end-of-ramp detector, the bias-present detector, and
 releasing at IREF 5% with the lower release current. Not checked: the loop
 with the real amplifier, mismatch, the clamp diode, inductances other than
 20 uH, VIN ramps and ripple.
+
+Fourth round: the whole block's cost, the wider fingers and the offset
+------------------------------------------------------------------------
+
+After ``ols_ctrl`` was built, the plan was amended so that the whole block
+fits the CI budget and the amplifier's offset is sized with the doublet. One
+reviewer who had no part in the amendment read the requirements, the amended
+plan and our design notes, and ran four small ngspice stand-ins of kit
+devices. The findings below are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9. The schematic wrote a multi-unit device as one instance with
+       ``m``, and the kit divides its mismatch by the square root of its own
+       ``mult``, so the whole device drew one sample. Forty seven-unit nfet
+       diodes read 1.92 mV sigma with ``m = 7`` and 0.67 mV with
+       ``mult = 7``, and ``make offset`` read 14.98 mV where the extracted
+       block implied about 6 mV.
+     - The ``turnoff_offset`` case was set 2.4 times too hard, and a sizer
+       held against that Monte Carlo would oversize the mirror.
+     - The netlist writer puts ``mult`` beside every ``m`` on a kit device
+       (``netlist.units``). ``make offset`` now reads 6.78 mV sigma, and
+       ``turnoff_offset`` carries three times that, 20.3 mV.
+     - ``tests/test_netlist_units.py`` (every multiplied kit device carries
+       ``mult``) and ``tests/test_mismatch_draws.py`` (40 seven-unit draws
+       within 25% of one unit's sigma over the square root of 7, and ``m``
+       alone outside that band). ``tests/test_offset_hand.py`` holds
+       ``make offset`` against the 40 samples of the sign-off within a factor
+       of 0.65 to 1.55 (``doc/design.rst``, Amplifier offset). Signoff's LVS
+       passes with ``mult`` in the schematic.
+   * - 10. A Split & Filter mirror sized for offset alone (units of about
+       12 by 12 um) meets every listed constraint, but M2's own gate and the
+       diode node's load turn 42 deg of lead at 230 kHz into 10 deg of lag.
+     - A model without the mirror's own capacitances would report a doublet
+       that the extracted loop does not have.
+     - The model carries M2's gate on CF and M1's and M3's gates on the diode
+       node, the sweep holds the diode node's pole at five times the
+       crossover or more and RF times M2's gate capacitance under the
+       doublet's time constant, and the area is printed against the stretch
+       row.
+     - The sizer's sweep and its comparison with the extracted loop. Not
+       built yet (rows ``unbuilt:sizer:model``, ``unbuilt:sizer:sweep`` and
+       ``unbuilt:sizer:compare``).
+   * - 11. ``powerup`` at three corners does not fit CI: at about 2.2 s per
+       us of events on the halves, 19 cases of 100 to 200 us cost 3.5 to 7
+       CPU-hours.
+     - Blocks the 60-minute CI rule on every landing.
+     - The sign-off runs a short form of three cases, one for each kind of
+       row (an arrival through 20 uH, a 5 us bias dropout into the held
+       short, the 25 ohm overload after a dropout), the dropouts from saved
+       operating points; ``make powerup`` runs all 19 cases at every corner.
+       The switching benches run on the two extracted halves with
+       ``ols_ctrl`` at capacitance only, held to the whole block by
+       ``make halves``.
+     - Rows ``powerup_overshoot``, ``powerup_undershoot``, ``powerup_limit``
+       and ``powerup_end`` of ``signoff/limiter.toml``, and the stage times
+       of the two-core CI run (``doc/design.rst``, Simulation cost).
+   * - 12. No two corners are worst for every ``powerup`` case, and choosing
+       by undershoot would never run an ff corner, where MP leaks at VIN and
+       the hold comes from the timer.
+     - Regressions of the end-state check and of the overload case could
+       pass CI unseen.
+     - The CI corners are fixed by mechanism: tt, ss_cold and ff_hot. The
+       long form runs all seven.
+     - The ``powerup`` rows, whose ``corners`` and reason name those three,
+       and ``make powerup``.
+   * - 13. "Few wide fingers" is bounded by the sense ratio and by the kit's
+       latch-up rule LU.3: with P = 100 RP units and MS one whole finger the
+       finger is at most 20 um at N = 200, and 20 um fingers need n-taps on
+       both sides of every row.
+     - The realistic cut is about half the fingers, not more.
+     - MP is 200 fingers of 20 um, MS is one finger with an off finger on the
+       other side of its SNS stripe, tap pieces alternate between the two
+       sides of each row, and the MS trim is recut to 12 runs
+       (``doc/design.rst``, The switch array).
+     - Magic's full DRC rules in ``signoff run``, ``make sensecopy`` (the
+       ideal-loop limit within 0.27% of 50.05 mA at every corner), the
+       ``ron`` row, ``make simcost`` and the stage times of the two-core CI
+       run.
+
+The reviewer held sound: extracting ``ols_ctrl`` with capacitance only for
+the benches that switch in time, the gain and quiescent constraints of the
+sweep, the 3.6% mismatch total, and the order of work. The routing rule that
+the amendment took from our notes (no net along another's track on the next
+layer) rested on a wrong reading of the coupling: the 1,014 pairs were
+crossings, not overlaps, and Magic couples every edge to other metal within
+8 um, so nets sharing a channel couple almost all to all. What cut the
+coupled pairs of ``ols_ctrl`` from 1,304 to 778 was a floor plan of channels
+by function (``doc/design.rst``, ols_ctrl layout).
+
