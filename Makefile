@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets shortplot powerup clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets shortplot powerup halves benchcost clean
 
 all: views signoff
 
@@ -165,3 +165,12 @@ offset: build/spice/ols_ctrl.spice
 		grep -h '^offset_mv = ' build/offset/seed$$seed.log || { echo "offset: no offset for seed $$seed" >&2; exit 1; }; \
 	done | awk '{ n++; sum += $$3; squares += $$3 * $$3 } END { mean = sum / n; \
 		printf "offset over %d seeds: mean %.2f mV, sigma %.2f mV\n", n, mean, sqrt((squares - n * mean * mean) / (n - 1)) }'
+
+# design aids, not tests: short through 20 uH and turnoff_load at tt, ss_cold and ff_hot on the
+# whole extracted block and on the two halves, held to 0.5% in current and 10 mV in voltage; and
+# the CPU time of the switching benches at every corner on both, two ngspice runs at a time
+halves: views $(PY)
+	$(PY) -m orglimitsizer.halves compare --out build/halves
+
+benchcost: views $(PY)
+	$(PY) -m orglimitsizer.halves cost --out build/benchcost

@@ -1,6 +1,8 @@
 * short: EN rises into rhard through lsc, the limit settles, then EN falls
 
-Xdut vin vout vss en ibias sns ref ols_limiter
+* the two extracted halves side by side, ols_ctrl with capacitance only
+Xpower vin vout vss gate sns ref ols_power
+Xctrl vin vss en ibias gate sns ref ols_ctrl
 Vin vin 0 {vdd}
 Vss vss 0 0
 Iibias vin ibias 2u
@@ -10,9 +12,9 @@ Lsc short vss {lsc}
 Cdom vout vss {cdom}
 
 * Newton's starting point: EN low with the bias present (GATE held at VIN),
-* as the schematic solves it at the corner
+* as the schematic solves it at the corner, named for the halves
 .param state=1
-.include nodesets.inc
+.include nodesets_halves.inc
 
 * Windows, sized to the events on the schematic (doc/design.rst, Switching into
 * a short): the current comes within 1% of the limit 17 to 22 us after EN rises
@@ -28,7 +30,7 @@ Cdom vout vss {cdom}
 .options method=gear
 
 .control
-* The nodesets follow the corner's temperature (see nodesets.inc). At 27 C the
+* The nodesets follow the corner's temperature (see nodesets_halves.inc). At 27 C the
 * values read with the deck hold, and reading the circuit again would cost as
 * much as the analysis.
 let temp_c = $temp
@@ -57,14 +59,14 @@ else
 end
 
 * the waveform, for the plot of the worst switch-on (make shortplot)
-wrdata short_wave.txt il v(vout) v(xdut.gate)
+wrdata short_wave.txt il v(vout) v(gate)
 
 * turn-off: the lowest VOUT after EN falls, judged only if the switch is off at
 * the end: GATE within 50 mV of VIN and the current under 2 mA (MP's own leakage
 * with its gate at VIN is 0.73 mA at ff_hot on the schematic)
 meas tran lowest min v(vout) from=30.51u to=85u
 meas tran iend avg il from=83u to=85u
-meas tran gate_end min v(xdut.gate) from=83u to=85u
+meas tran gate_end min v(gate) from=83u to=85u
 let held = v(vin)[0] - gate_end
 if abs(iend) < 2 and held < 0.05
   echo "vout_min_v = $&lowest"

@@ -1,6 +1,8 @@
 * startup: EN rises into 180 ohm and cdom, from the disabled state with the bias present
 
-Xdut vin vout vss en ibias sns ref ols_limiter
+* the two extracted halves side by side, as in the short bench
+Xpower vin vout vss gate sns ref ols_power
+Xctrl vin vss en ibias gate sns ref ols_ctrl
 Vin vin 0 {vdd}
 Vss vss 0 0
 Iibias vin ibias 2u
@@ -9,12 +11,12 @@ Rload vout vss 180
 Cdom vout vss {cdom}
 
 * Newton's starting point: the control half disabled with the bias present,
-* as the schematic solves it
+* as the schematic solves it, named for the halves
 .param state=1
-.include nodesets.inc
+.include nodesets_halves.inc
 
 .control
-* The nodesets follow the corner's temperature (see nodesets.inc). At 27 C the
+* The nodesets follow the corner's temperature (see nodesets_halves.inc). At 27 C the
 * values read with the deck hold, and reading the circuit again would cost as
 * much as the analysis.
 let temp_c = $temp
@@ -32,7 +34,7 @@ echo "ton_us = $&ton_us"
 echo "inrush_ma = $&inrush_ma"
 
 * soft-start slope of GATE while MP is still off, for the hand check
-let drive = v(vin) - v(xdut.gate)
+let drive = v(vin) - v(gate)
 meas tran upper when drive = 0.2 rise=1
 meas tran lower when drive = 0.6 rise=1
 let gate_slope_v_us = 0.4 / ((lower - upper) * 1e6)

@@ -1,6 +1,8 @@
 * turnoff_load: EN falls while the switch carries 90 ohm through 20 uH, fully on
 
-Xdut vin vout vss en ibias sns ref ols_limiter
+* the two extracted halves side by side, as in the short bench
+Xpower vin vout vss gate sns ref ols_power
+Xctrl vin vss en ibias gate sns ref ols_ctrl
 Vin vin 0 {vdd}
 Vss vss 0 0
 Iibias vin ibias 2u
@@ -10,9 +12,9 @@ Lload load vss 20u
 Cdom vout vss {cdom}
 
 * Newton's starting point: the switch fully on (state 0, into 100 ohm), as the
-* schematic solves it at the corner
+* schematic solves it at the corner, named for the halves
 .param state=0
-.include nodesets.inc
+.include nodesets_halves.inc
 
 * With the current under the loop's reach, EN low ramps IREF to zero, the loop
 * takes the current only in the last microseconds of the ramp, and GATE is
@@ -48,7 +50,7 @@ meas tran slope_min find slope at=tmin
 let slope_min_ma_us = slope_min * 1e-6
 echo "imin_ma = $&i_lowest"
 echo "slope_min_ma_us = $&slope_min_ma_us"
-let hold = v(xdut.xctrl_hold) / v(vin)
+let hold = v(xctrl.hold) / v(vin)
 meas tran hold_top max hold from=1.01u to=80u
 if hold_top > 0.5
   meas tran i_hold find il when hold=0.5 rise=1 from=1.01u
@@ -59,7 +61,7 @@ end
 * 50 mV of VIN and the current under 2 mA (MP's own leakage)
 meas tran lowest min v(vout) from=1.01u to=80u
 meas tran iend avg il from=78u to=80u
-meas tran gate_end min v(xdut.gate) from=78u to=80u
+meas tran gate_end min v(gate) from=78u to=80u
 let held = v(vin)[0] - gate_end
 if abs(iend) < 2 and held < 0.05
   echo "vout_min_v = $&lowest"
