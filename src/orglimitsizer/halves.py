@@ -314,6 +314,7 @@ class Run:
 def simulate(config: pathlib.Path, netlist: str, bench: str, corner: str, out: pathlib.Path,
              at: str | None) -> Run:
     folder = out / f"{netlist}_{bench}_{corner}"
+    out.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", "-j", "1", str(config.relative_to(ROOT.resolve())), bench,
                "--corner", corner, "--out", str(folder.relative_to(ROOT.resolve()))]
     if at:
