@@ -102,6 +102,23 @@ def test_halves_configuration_needs_ols_ctrl_with_capacitance_only(tmp_path):
                                               "halves", config)
 
 
+def test_edit_may_hold_an_equals_sign():
+    edited = halves.edit_decks({"short": ".options method=gear\n"}, [".options method=gear=>.options method=trap"])
+    assert edited == {"short": ".options method=trap\n"}
+
+
+def test_edit_goes_to_the_decks_that_hold_it():
+    decks = {"short": "tran 200n 85u\n", "startup": "tran 50n 14u\n"}
+    edited = halves.edit_decks(decks, ["tran 200n 85u=>tran 200n 85u 0 400n"])
+    assert edited == {"short": "tran 200n 85u 0 400n\n", "startup": "tran 50n 14u\n"}
+
+
+@pytest.mark.parametrize("edit", ["tran 100n 85u=>tran 1n 85u", "tran 200n 85u", "=>x"])
+def test_edit_that_no_deck_takes_fails(edit):
+    with pytest.raises(halves.MeasureError):
+        halves.edit_decks({"short": "tran 200n 85u\n"}, [edit])
+
+
 def test_unknown_netlist_fails(tmp_path):
     assert "neither halves nor whole" in fails(halves.write_netlist, tmp_path, "schematic")
 

@@ -163,13 +163,29 @@ def entries(text: str, table: str) -> dict[str, dict]:
         raise MeasureError(f"the configuration is not TOML: {error}") from None
 
 
+def edit_decks(decks: dict[str, str], edits: list[str]) -> dict[str, str]:
+    """Each 'old=>new' edit made in every deck that holds old once; an edit that no deck takes fails."""
+    decks = dict(decks)
+    for edit in edits:
+        if "=>" not in edit:
+            raise MeasureError(f"edit '{edit}' is not old=>new")
+        old, new = edit.split("=>", 1)
+        taken = [name for name, text in decks.items() if text.count(old) == 1]
+        if not old or not taken:
+            raise MeasureError(f"no deck holds '{old}' exactly once")
+        for name in taken:
+            decks[name] = decks[name].replace(old, new)
+    return decks
+
+
 def write_netlist(out: pathlib.Path, netlist: str, config: pathlib.Path = CONFIG,
-                  block: pathlib.Path = BLOCK, options: str = "") -> pathlib.Path:
+                  block: pathlib.Path = BLOCK, options: str = "", edits: list[str] = ()) -> pathlib.Path:
     """One configuration in out/, from the committed one, with its decks beside it.
 
     halves: the committed configuration. whole: ols_ctrl with wire resistance and
     the switching benches rewritten onto ols_limiter, as before the move. Every deck
-    gets ngspice's resource report, and options adds a card after the title line.
+    gets ngspice's resource report, options adds a card after the title line, and
+    edits change the decks' text (see edit_decks).
     """
     if netlist not in ("halves", "whole"):
         raise MeasureError(f"netlist {netlist} is neither halves nor whole")
@@ -184,10 +200,9 @@ def write_netlist(out: pathlib.Path, netlist: str, config: pathlib.Path = CONFIG
     if netlist == "whole":
         text = edit_entry(text, "cell", "ols_ctrl", "parasitics", "rc")
 
-    for name, bench in benches.items():
-        if "deck" not in bench:
-            continue
-        deck = (root / bench["deck"]).read_text()
+    decks = {name: (root / bench["deck"]).read_text() for name, bench in benches.items() if "deck" in bench}
+    decks = edit_decks(decks, list(edits))
+    for name, deck in decks.items():
         if netlist == "whole" and name in SWITCHING:
             deck = whole_deck(deck, shape)
         deck = timed(deck)
@@ -379,7 +394,8 @@ def main_cost(arguments) -> int:
     check_tools()
     out = pathlib.Path(arguments.out).resolve()
     netlists = arguments.netlist.split(",")
-    configs = {netlist: write_netlist(out / netlist, netlist, options=arguments.options) for netlist in netlists}
+    configs = {netlist: write_netlist(out / netlist, netlist, options=arguments.options, edits=arguments.edit)
+               for netlist in netlists}
 
     # the netlists take turns, so that each pair of runs meets the same load
     jobs = [(configs[netlist], netlist, bench, corner, out / "runs", None)
@@ -419,6 +435,8 @@ def main(argv: list[str] | None = None) -> int:
     other.add_argument("--benches", default=",".join(SWITCHING + ("turnoff_offset",)))
     other.add_argument("--corners", default="tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot")
     other.add_argument("--options", default="", help="a card added to every deck, such as '.options klu'")
+    other.add_argument("--edit", action="append", default=[], metavar="OLD=>NEW",
+                       help="text changed in every deck that holds OLD once, such as a tran line")
     other.add_argument("--out", default="build/benchcost")
     arguments = parser.parse_args(argv)
     try:
