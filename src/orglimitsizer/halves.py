@@ -402,7 +402,7 @@ def main_cost(arguments) -> int:
             for bench in arguments.benches.split(",") for corner in arguments.corners.split(",")
             for netlist in netlists]
     failed = False
-    for run in run_all(jobs):
+    for run in run_all(jobs, arguments.jobs):
         if not run.logs:
             print(f"{run.netlist} {run.bench} {run.corner}: no run log (signoff sim exited {run.status})")
             failed = True
@@ -437,6 +437,7 @@ def main(argv: list[str] | None = None) -> int:
     other.add_argument("--options", default="", help="a card added to every deck, such as '.options klu'")
     other.add_argument("--edit", action="append", default=[], metavar="OLD=>NEW",
                        help="text changed in every deck that holds OLD once, such as a tran line")
+    other.add_argument("--jobs", type=int, choices=[1, 2], default=2, help="ngspice runs at once")
     other.add_argument("--out", default="build/benchcost")
     arguments = parser.parse_args(argv)
     try:
