@@ -24,7 +24,10 @@ if temp_c <> 27
   alterparam tcorner = $temp
   reset
 end
-tran 50n 14u
+* Steps of at most 100 ns: against 50 ns the turn-on time and the inrush moved
+* by under 0.03% and the GATE slope by 0.2% at tt, ss_cold and ff_hot on the
+* halves, for a third fewer iterations. At 200 ns the slope moved by 2.7%.
+tran 50n 14u 0 100n
 let ratio = v(vout) / v(vin)
 meas tran ton when ratio = 0.9 rise=1
 meas tran ipeak min i(vin)

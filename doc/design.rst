@@ -1127,10 +1127,15 @@ grow to about 50 strips, so that sizing is left to the doublet sweep (row
 Switching into a short
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Three benches of the sign-off switch the extracted ``ols_limiter``, and
-``make powerup`` runs a fourth on the schematic. They cover findings 1 and 3
-of the first review, cases A and B of the second and finding 8 of the third
-round (``doc/design_review.rst``).
+Three benches of the sign-off switch the block, and ``make powerup`` runs a
+fourth on the schematic. They cover findings 1 and 3 of the first review,
+cases A and B of the second and finding 8 of the third round
+(``doc/design_review.rst``). Every one of them, and ``startup`` too, instances
+the two extracted halves side by side, ``ols_power`` with wire resistance and
+``ols_ctrl`` with capacitance only (Benches on the two halves, under
+Simulation cost below). Until commit 34a62c9 ``short``, ``turnoff_load`` and
+``startup`` ran on the whole extracted ``ols_limiter``, and the tables of this
+section still come from that time.
 
 * ``short``: from the EN-low state with the bias present, EN rises at 0.5 us
   into ``rhard`` through each ``lsc`` of the locked rows, and falls at

@@ -394,7 +394,8 @@ def main_cost(arguments) -> int:
     check_tools()
     out = pathlib.Path(arguments.out).resolve()
     netlists = arguments.netlist.split(",")
-    configs = {netlist: write_netlist(out / netlist, netlist, options=arguments.options, edits=arguments.edit)
+    configs = {netlist: write_netlist(out / netlist, netlist, options=arguments.options,
+                                      edits=arguments.edit + (arguments.whole_edit if netlist == "whole" else []))
                for netlist in netlists}
 
     # the netlists take turns, so that each pair of runs meets the same load
@@ -437,6 +438,8 @@ def main(argv: list[str] | None = None) -> int:
     other.add_argument("--options", default="", help="a card added to every deck, such as '.options klu'")
     other.add_argument("--edit", action="append", default=[], metavar="OLD=>NEW",
                        help="text changed in every deck that holds OLD once, such as a tran line")
+    other.add_argument("--whole-edit", action="append", default=[], metavar="OLD=>NEW",
+                       help="the same, on the whole block's decks only, to time them as they were")
     other.add_argument("--jobs", type=int, choices=[1, 2], default=2, help="ngspice runs at once")
     other.add_argument("--out", default="build/benchcost")
     arguments = parser.parse_args(argv)

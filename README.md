@@ -26,13 +26,20 @@ only for `make shortplot`). `make test` runs the unit tests, then
 figures of that run against our own calculations (`make handcheck`). Our own
 layout check on MP's guard rings runs alone with `make rings`.
 
-The DC benches start Newton's method from `benches/nodesets.inc`, the control
+The benches that switch in time (`short`, `turnoff_load`, `turnoff_offset`
+and `startup`) instance the two extracted halves side by side, `ols_power`
+with wire resistance and `ols_ctrl` extracted with capacitance only, which
+costs about a quarter of the whole block's run. `limit`, `ron` and `iq` run on
+the whole `ols_limiter` with wire resistance. The halves stand in for the
+block only while `make halves` agrees with it (below).
+
+The benches start Newton's method from `benches/nodesets.inc`, the control
 half's nets as the schematic solves them in each bench's state, process and
-temperature, and `benches/nodesets_halves.inc` the same values for the benches
-that instantiate the two extracted halves apart (`turnoff_offset`). `make
-nodesets` writes both files (about two minutes); run it and commit the result
-after any change to `ols_ctrl`'s nets or sizes. A unit test fails when either
-file no longer names exactly the nets of `ols_ctrl`.
+temperature, and `benches/nodesets_halves.inc` holds the same values named
+for the benches on the halves. `make nodesets` writes both files (about two
+minutes); run it and commit the result after any change to `ols_ctrl`'s nets
+or sizes. A unit test fails when either file no longer names exactly the nets
+of `ols_ctrl`.
 
 Three design aids work on the extraction with wire resistance. Each extracts
 `ols_power` with `signoff extract` first (`make extract`), and none is a test:
@@ -44,6 +51,17 @@ Three design aids work on the extraction with wire resistance. Each extracts
 
 `python -m orglimitsizer.sensecopy --corner tt --breakdown` also prints the
 drops along MS's path and the MP segments' paths at that operating point.
+
+Two more run `signoff sim` on configurations they write into `build/` from
+`signoff/limiter.toml`, two ngspice runs at a time, and are not tests either:
+
+    make halves     # short through 20 uH and turnoff_load at tt, ss_cold and ff_hot on the
+                    # whole extracted block and on the halves; fails when a current differs
+                    # by more than 0.5% or a voltage by more than 10 mV, or a figure is missing
+    make benchcost  # CPU time of every switching bench at every corner, whole block and
+                    # halves taking turns (about two and a half hours)
+
+Run `make halves` after any layout change of either half.
 
 More work on the schematic netlists of `build/spice`, one ngspice run per
 corner, and are not tests either:
@@ -92,7 +110,7 @@ root, and never edited:
 
 | Path | Holds |
 |---|---|
-| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost` and `sensecopy`, the device list of `ols_ctrl` (`ctrl.py`) |
+| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost`, `sensecopy` and `halves`, the device list of `ols_ctrl` (`ctrl.py`) |
 | `design/` | parameter sets |
 | `benches/` | ngspice decks, one per bench; `aid/` holds the decks of the design aids |
 | `signoff/` | `limiter.toml`, the locked limits copy, `pending` |
