@@ -1659,6 +1659,165 @@ and ``ron`` 69. Eight runs shared eight cores, so these are close to CPU
 seconds, and on two cores the spec stage alone would take about 2.7 hours,
 not the 60 minutes of the budget (row ``simcost:limiter_benches``).
 
+Benches on the two halves
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The benches that switch in time (``short``, ``turnoff_load``,
+``turnoff_offset`` and ``startup``) instance ``ols_power`` and ``ols_ctrl``
+side by side, with GATE, SNS and REF as nets of the deck, and start from
+``benches/nodesets_halves.inc``. ``signoff/limiter.toml`` extracts
+``ols_ctrl`` with capacitance only (``parasitics = "c"``), while
+``ols_power`` and ``ols_limiter`` keep their wire resistance. ``ols_ctrl``
+carries microamperes, so its wires drop microvolts, yet its resistance
+network with the net-to-net coupling took about 70% of a ``short`` run on the
+whole block (above). The wiring in the gap between the halves, which the decks
+leave out, is about 10 fF on REF against the 5.2 pF of CREF. ``limit``,
+``ron`` and ``iq`` stay on the whole ``ols_limiter`` with wire resistance
+everywhere.
+
+The halves may stand in for the block only while both read the same figures.
+``make halves`` (``orglimitsizer.halves``) writes two configurations into
+``build/halves`` from ``signoff/limiter.toml``. One is the committed
+configuration. The other puts ``ols_ctrl`` back at wire resistance and
+rewrites ``short``, ``turnoff_load`` and ``startup`` onto one
+``ols_limiter``, naming inner nets as the flat extraction does (``v(gate)``
+becomes ``v(xdut.gate)`` and ``v(xctrl.hold)`` becomes
+``v(xdut.xctrl_hold)``). Without their comments, the rewritten decks are
+those of d823f07 line for line. A deck with anything between the halves, such
+as the offset source of ``turnoff_offset``, is refused. The target runs
+``short`` through 20 uH and ``turnoff_load`` at tt, ss_cold and ff_hot on
+both, two ``signoff sim`` runs at a time, and fails when a current (peak and
+settled in ``short``, the current before EN falls in ``turnoff_load``)
+differs by more than 0.5%, a lowest VOUT by more than 10 mV, a figure is
+missing or a run fails. A deck withholds its figure when the current has not
+settled or the switch is not off at the end, so both netlists must also reach
+the same verdicts. We ran it once at ffb812d on the present layouts, from
+16:25 to 16:43 UTC with a load average of 7 to 11 on this machine's eight
+cores; it passed.
+
+.. list-table:: make halves at ffb812d: whole extracted ols_limiter against the two halves
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Whole block
+     - Halves
+     - Difference
+   * - short, tt
+     - ipeak_ma / isettle_ma
+     - 50.5465 / 50.5456
+     - 50.5107 / 50.5098
+     - -0.071% / -0.071%
+   * - 
+     - vout_min_v
+     - -0.09638
+     - -0.09632
+     - +0.06 mV
+   * - short, ss_cold
+     - ipeak_ma / isettle_ma
+     - 48.7083 / 48.6780
+     - 48.6907 / 48.6591
+     - -0.036% / -0.039%
+   * - 
+     - vout_min_v
+     - -0.13018
+     - -0.12983
+     - +0.35 mV
+   * - short, ff_hot
+     - ipeak_ma / isettle_ma
+     - 51.4253 / 51.4237
+     - 51.3937 / 51.3921
+     - -0.061% / -0.061%
+   * - 
+     - vout_min_v
+     - -0.07874
+     - -0.07835
+     - +0.39 mV
+   * - turnoff_load, tt
+     - ion_ma
+     - 19.5012
+     - 19.5013
+     - +0.001%
+   * - 
+     - vout_min_v
+     - -0.01168
+     - -0.01282
+     - -1.14 mV
+   * - turnoff_load, ss_cold
+     - ion_ma
+     - 17.4845
+     - 17.4849
+     - +0.002%
+   * - 
+     - vout_min_v
+     - -0.01016
+     - -0.01067
+     - -0.51 mV
+   * - turnoff_load, ff_hot
+     - ion_ma
+     - 21.4899
+     - 21.4900
+     - +0.000%
+   * - 
+     - vout_min_v
+     - 0.05273
+     - 0.05128
+     - -1.44 mV
+
+The limit reads 0.04 to 0.07% lower on the halves, and every lowest VOUT
+agrees within 1.5 mV. We did not trace which difference of the netlists, the
+wire resistance of ``ols_ctrl`` or the wiring in the gap, lowers the limit.
+The same runs gave the cost of one ``short`` run through 20 uH at tt: 159.6
+CPU-s of analysis on the whole block (162.0 s elapsed, 3,063 iterations) and
+53.5 CPU-s on the halves (56.1 s elapsed, 3,134 iterations), run side by
+side.
+
+Note that signoff names the pieces of a net differently each time it
+extracts the same layout (``VOUT__label3xt297`` in one extraction,
+``VOUT__label3xt196`` in the next, with the same resistor and capacitor
+values), so ngspice orders its matrix otherwise and takes another path of
+time steps, while on one netlist it repeats a run exactly. The lowest VOUT of
+``turnoff_load`` at tt on the halves read -12.8, -20.5 and -12.2 mV on three
+extractions at 34a62c9 to 678d4fd (our own runs of ``orglimitsizer.halves``),
+and the iterations of one ``short`` run at tt moved by up to a third (0.2 uH,
+3,689 and 2,355). A
+difference of that size between the two netlists, or between two settings of
+a deck, is within this spread.
+
+Two more levers on the benches' own cost were tried on the halves, each held
+to the same figures as today's decks at tt, ss_cold and ff_hot (currents
+within 0.5%, lowest VOUT within 10 mV, the same verdicts). Both trials are
+runs of ``python -m orglimitsizer.halves cost --netlist halves`` with the
+trial setting and without it, two at a time, one after the other.
+
+* **KLU.** With ``.options klu`` every bench took far more Newton iterations,
+  and two of them read the wrong circuit state. At tt, ``short`` through
+  20 uH read the same figures (0.001% and 0.9 mV) but took 282 against 52
+  CPU-s of analysis, 100,674 against 3,145 iterations (34a62c9), and its
+  operating point needed gmin stepping. ``turnoff_offset`` read within 2.2 mV
+  in 370 against 56 CPU-s. The operating points of ``turnoff_load`` and
+  ``startup`` failed Newton, gmin and source stepping, and ngspice's
+  transient fallback left the switch off: ``turnoff_load`` read 0.094 mA
+  before EN fell instead of 19.50 mA, and ``startup`` never brought VOUT to
+  90% of VIN, after 295 and 215 CPU-s (678d4fd). A factorisation costs about
+  a seventh of the default solver's, but the iterations do not converge, as
+  in the DC runs above. The decks keep the default solver.
+* **Steps and windows.** In ``short`` through 20 uH at tt, 300 of the 973
+  accepted time points sit at the 200 ns bound in quiet stretches, 480 follow
+  the ringing of ``lsc`` with ``cdom`` while the hold engages, and the last
+  15 us hold 75. With steps of at most 400 ns over the five inductances,
+  ``short`` took 11% fewer iterations at tt and ff_hot but 9% more at
+  ss_cold (580 against 605 CPU-s in all), ``turnoff_load`` 12% less CPU and
+  ``turnoff_offset`` 9% less (418f136). The figures agreed, the lowest VOUT
+  of ``turnoff_load`` within 8.9 mV, but these gains lie within the spread
+  between extractions, so the decks keep 200 ns. The windows keep their
+  length, because the end-of-run check must find the switch off at the
+  slowest corner and the settled check must find the limit settled, and
+  neither was sized again on the extracted halves. ``startup`` now takes
+  steps of at most 100 ns instead of 50 ns: at tt, ss_cold and ff_hot its
+  turn-on time and inrush moved by under 0.03% and its GATE slope by 0.2%,
+  for 36 to 38% fewer iterations (418f136); 200 ns moved the slope by 2.7%.
+
 
 Rules for the test mux
 ----------------------
