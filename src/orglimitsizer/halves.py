@@ -21,7 +21,7 @@ NODESETS = ("nodesets.inc", "nodesets_halves.inc")
 # benches that moved from the whole block onto the halves
 SWITCHING = ("short", "turnoff_load", "startup")
 
-# the plan's rule: short through 20 uH and turnoff_load at three corners
+# figures held between the two netlists, and where
 COMPARED = {"short": ("ipeak_ma", "isettle_ma", "vout_min_v"),
             "turnoff_load": ("ion_ma", "vout_min_v")}
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -118,11 +118,13 @@ def whole_deck(text: str, block: Block) -> str:
     text = text.replace(".include nodesets_halves.inc", ".include nodesets.inc")
     for net, name in inner.items():
         text = re.sub(rf"\bv\({re.escape(net)}\)", f"v(xdut.{name})", text, flags=re.I)
+    # the flat extraction joins the path with underscores: x1/n becomes x1_n
     for instance in block.instances:
-        text = re.sub(rf"\bv\({instance}\.([\w.]+)\)", lambda found: f"v(xdut.{instance}_{found.group(1)})",
-                      text, flags=re.I)
+        text = re.sub(rf"\bv\({instance}\.([\w.]+)\)",
+                      lambda found: f"v(xdut.{instance}_{found.group(1).replace('.', '_')})", text, flags=re.I)
+    halves = "|".join(map(re.escape, block.instances))
     left = [line for line in text.splitlines()
-            if not line.lstrip().startswith("*") and re.search(r"\bx(power|ctrl)\b", line, re.I)]
+            if not line.lstrip().startswith("*") and re.search(rf"\b({halves})\b", line, re.I)]
     if left:
         raise MeasureError(f"a line still names a half: '{left[0]}'")
     return text

@@ -23,6 +23,7 @@ Rload vout vss 90
 tran 200n 10u
 meas tran gate_end min v(g) from=8u to=10u
 let hold = v(xctrl.hold) / v(vin)
+let bias = v(xpower.x1.n)
 echo "vout_v = 1.0"
 .endc
 .end
@@ -40,6 +41,7 @@ Rload vout vss 90
 tran 200n 10u
 meas tran gate_end min v(xdut.gate) from=8u to=10u
 let hold = v(xdut.xctrl_hold) / v(vin)
+let bias = v(xdut.xpower_x1_n)
 echo "vout_v = 1.0"
 .endc
 .end
