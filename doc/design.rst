@@ -1693,7 +1693,7 @@ missing or a run fails. A deck withholds its figure when the current has not
 settled or the switch is not off at the end, so both netlists must also reach
 the same verdicts. We ran it once at ffb812d on the present layouts, from
 16:25 to 16:43 UTC with a load average of 7 to 11 on this machine's eight
-cores; it passed.
+cores, and it passed.
 
 .. list-table:: make halves at ffb812d: whole extracted ols_limiter against the two halves
    :header-rows: 1
@@ -1772,6 +1772,84 @@ CPU-s of analysis on the whole block (162.0 s elapsed, 3,063 iterations) and
 53.5 CPU-s on the halves (56.1 s elapsed, 3,134 iterations), run side by
 side.
 
+The cost of every switching bench at every corner, before and after the
+move, comes from one run of ``python -m orglimitsizer.halves cost --out
+build/benchcost --whole-edit "tran 50n 14u 0 100n=>tran 50n 14u"`` at
+678d4fd, from 17:23 to 19:16 UTC with a load average of 2 to 8. It ran each
+bench at each corner on the whole block, with ``ols_ctrl`` at wire resistance
+and ``startup`` at its old 50 ns steps, and on the halves as committed, the
+two taking turns two runs at a time, so each pair met about the same load.
+The figures are ngspice's CPU time of the analyses (``rusage``), which leaves
+out about 3 s of loading per run. The CPU time of one run moved by up to 1.6
+times with the load on this machine (``short`` through 1 uH at tt on the
+halves, 37.5 and 59.4 CPU-s for 2,531 and 2,532 iterations), so only the
+pairs compare.
+
+.. list-table:: CPU-s of analysis, whole block / halves, halves cost at 678d4fd (short: the sum of its five inductances)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - short
+     - 996 / 286
+     - 989 / 249
+     - 649 / 181
+     - 963 / 253
+     - 803 / 192
+     - 1,061 / 208
+     - 656 / 140
+   * - short, 20 uH alone
+     - 199 / 57
+     - 240 / 50
+     - 149 / 38
+     - 220 / 59
+     - 210 / 37
+     - 291 / 57
+     - 98 / 23
+   * - turnoff_load
+     - 148 / 42
+     - 125 / 35
+     - 99 / 28
+     - 172 / 43
+     - 102 / 26
+     - 120 / 29
+     - 93 / 23
+   * - turnoff_offset
+     - 261 / 80
+     - 227 / 49
+     - 138 / 31
+     - 197 / 53
+     - 91 / 32
+     - 154 / 48
+     - 99 / 22
+   * - startup
+     - 95 / 15
+     - 64 / 11
+     - 56 / 11
+     - 43 / 9
+     - 49 / 9
+     - 53 / 9
+     - 60 / 10
+
+In all, the 56 runs took 8,564 CPU-s on the whole block and 2,123 CPU-s on the
+halves, a quarter: ``short`` 6,117 and 1,508, ``turnoff_load`` 859 and 226,
+``turnoff_offset`` 1,167 and 315, ``startup`` 421 and 74 (the 100 ns steps
+take about a third off the halves' figure). The same runs held the halves against the
+whole block at all seven corners and five inductances. Every verdict was the
+same, the currents agreed within 0.09% (``short`` at ff_cold directly into
+0.1 ohm), the lowest VOUT within 3.5 mV (``turnoff_load`` at tt_cold), and
+the turn-on time within 0.2%. On the halves the current came within 1% of the
+limit at most 21.0 us after EN rose (ss_cold), 3 us before the window of the
+settled check opens, and the switch was off at most 46.2 us after EN fell
+(ss_hot), 6.3 us before the end-of-run check, as on the whole block, so the
+windows of ``short`` have little to give.
+
 Note that signoff names the pieces of a net differently each time it
 extracts the same layout (``VOUT__label3xt297`` in one extraction,
 ``VOUT__label3xt196`` in the next, with the same resistor and capacitor
@@ -1779,10 +1857,9 @@ values), so ngspice orders its matrix otherwise and takes another path of
 time steps, while on one netlist it repeats a run exactly. The lowest VOUT of
 ``turnoff_load`` at tt on the halves read -12.8, -20.5 and -12.2 mV on three
 extractions at 34a62c9 to 678d4fd (our own runs of ``orglimitsizer.halves``),
-and the iterations of one ``short`` run at tt moved by up to a third (0.2 uH,
-3,689 and 2,355). A
-difference of that size between the two netlists, or between two settings of
-a deck, is within this spread.
+and the iterations of one ``short`` run at tt moved by up to a third
+(0.2 uH, 3,689 and 2,355). A difference of that size between the two
+netlists, or between two settings of a deck, is within this spread.
 
 Two more levers on the benches' own cost were tried on the halves, each held
 to the same figures as today's decks at tt, ss_cold and ff_hot (currents
@@ -1800,8 +1877,9 @@ trial setting and without it, two at a time, one after the other.
   transient fallback left the switch off: ``turnoff_load`` read 0.094 mA
   before EN fell instead of 19.50 mA, and ``startup`` never brought VOUT to
   90% of VIN, after 295 and 215 CPU-s (678d4fd). A factorisation costs about
-  a seventh of the default solver's, but the iterations do not converge, as
-  in the DC runs above. The decks keep the default solver.
+  a seventh of the default solver's, but Newton needs about 28 iterations per
+  time point instead of 2.5, and the operating points fail as in the DC runs
+  above. The decks keep the default solver.
 * **Steps and windows.** In ``short`` through 20 uH at tt, 300 of the 973
   accepted time points sit at the 200 ns bound in quiet stretches, 480 follow
   the ringing of ``lsc`` with ``cdom`` while the hold engages, and the last
@@ -1811,12 +1889,11 @@ trial setting and without it, two at a time, one after the other.
   ``turnoff_offset`` 9% less (418f136). The figures agreed, the lowest VOUT
   of ``turnoff_load`` within 8.9 mV, but these gains lie within the spread
   between extractions, so the decks keep 200 ns. The windows keep their
-  length, because the end-of-run check must find the switch off at the
-  slowest corner and the settled check must find the limit settled, and
-  neither was sized again on the extracted halves. ``startup`` now takes
-  steps of at most 100 ns instead of 50 ns: at tt, ss_cold and ff_hot its
-  turn-on time and inrush moved by under 0.03% and its GATE slope by 0.2%,
-  for 36 to 38% fewer iterations (418f136); 200 ns moved the slope by 2.7%.
+  length, since the settled check has 3 us to spare and the end-of-run check
+  6.3 us (above). ``startup`` now takes steps of at most 100 ns instead of
+  50 ns. At tt, ss_cold and ff_hot its turn-on time and inrush moved by under
+  0.03% and its GATE slope by 0.2%, for 36 to 38% fewer iterations
+  (418f136). At 200 ns the slope moved by 2.7%.
 
 
 Rules for the test mux
