@@ -59,7 +59,7 @@ Two more run `signoff sim` on configurations they write into `build/` from
                     # whole extracted block and on the halves; fails when a current differs
                     # by more than 0.5% or a voltage by more than 10 mV, or a figure is missing
     make benchcost  # CPU time of every switching bench at every corner, whole block and
-                    # halves taking turns (about two and a half hours)
+                    # halves taking turns (about two hours)
 
 Run `make halves` after any layout change of either half.
 
