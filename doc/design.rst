@@ -1770,7 +1770,11 @@ wire resistance of ``ols_ctrl`` or the wiring in the gap, lowers the limit.
 The same runs gave the cost of one ``short`` run through 20 uH at tt: 159.6
 CPU-s of analysis on the whole block (162.0 s elapsed, 3,063 iterations) and
 53.5 CPU-s on the halves (56.1 s elapsed, 3,134 iterations), run side by
-side.
+side. Factorisation is what the halves save: in the runs of the cost table
+below, the whole block's run spent 35.5 s loading the matrix, 139.5 s
+factorising and 18.9 s solving (7,069 equations, 111,952 fill-ins), and a
+halves run at 34a62c9 19.1, 24.6 and 5.1 s (6,131 equations, 60,918
+fill-ins), so what is left is loading and factorising in about equal parts.
 
 The cost of every switching bench at every corner, before and after the
 move, comes from one run of ``python -m orglimitsizer.halves cost --out
