@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 EXTRACT := build/extract
 EXTRACTED := build/extracted/ols_power.spice
 
-.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets shortplot powerup coupling clean
+.PHONY: all venv views signoff test pytest handcheck rings pending extract rcgroups simcost sensecopy ampgain turnoff offset nodesets shortplot powerup coupling halves benchcost clean
 
 all: views signoff
 
@@ -163,3 +163,12 @@ offset: build/spice/ols_ctrl.spice build/gds/ols_ctrl.gds $(PY)
 	signoff extract $(CONFIG) ols_power ols_ctrl -j 2 --out build/extract_halves --to build/extracted
 	$(PY) -m orglimitsizer.offset --params $(PARAMS) --spice build/spice --power build/extracted/ols_power.spice \
 		--ctrl build/extracted/ols_ctrl.spice --out build/offset --record design/offset.toml
+
+# design aids, not tests: short through 20 uH and turnoff_load at tt, ss_cold and ff_hot on the
+# whole extracted block and on the two halves, held to 0.5% in current and 10 mV in voltage; and
+# the CPU time of the switching benches at every corner on both, two ngspice runs at a time
+halves: views $(PY)
+	$(PY) -m orglimitsizer.halves compare --out build/halves
+
+benchcost: views $(PY)
+	$(PY) -m orglimitsizer.halves cost --out build/benchcost
