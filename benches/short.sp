@@ -30,6 +30,10 @@ Cdom vout vss {cdom}
 .options method=gear
 
 .control
+* No transient fallback for the starting point: ngspice 45 would otherwise
+* start from the end of a transient from zero and report it as the operating
+* point. Gmin and source stepping stay allowed.
+optran 1 1 1 0 1u 0
 * The nodesets follow the corner's temperature (see nodesets_halves.inc). At 27 C the
 * values read with the deck hold, and reading the circuit again would cost as
 * much as the analysis.

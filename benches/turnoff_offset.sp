@@ -26,6 +26,10 @@ Cdom vout vss {cdom}
 .options method=gear
 
 .control
+* No transient fallback for the starting point: ngspice 45 would otherwise
+* start from the end of a transient from zero and report it as the operating
+* point. Gmin and source stepping stay allowed.
+optran 1 1 1 0 1u 0
 let temp_c = $temp
 if temp_c <> 27
   alterparam tcorner = $temp

@@ -85,3 +85,59 @@ def test_point_newton_cannot_solve_fails(tmp_path, bench, again):
 def test_deck_without_the_lines_is_refused(text):
     with pytest.raises(ValueError):
         newton_lines(text)
+
+
+# The switching benches keep gmin and source stepping for their starting point, but not the fallback
+
+SWITCHING = ["short", "turnoff_load", "turnoff_offset", "startup"]
+NO_FALLBACK = "optran 1 1 1 0 1u 0"
+
+
+def fallback_line(deck: str) -> str:
+    """The optran command that opens the control section and turns the transient fallback off."""
+    control = re.search(r"^\.control\n(.*?)^\.endc", deck, re.M | re.S)
+    if not control:
+        raise ValueError("no .control section")
+    commands = [line.strip() for line in control.group(1).splitlines() if line.strip() and not line.startswith("*")]
+    if not commands or commands[0] != NO_FALLBACK:
+        raise ValueError(f"the control section starts with {commands[:1]}, not with {NO_FALLBACK}")
+    return commands[0]
+
+
+def transient_deck(commands: list[str]) -> str:
+    lines = [NO_POINT, ".control", *commands, "tran 1n 10n", "meas tran figure avg v(middle) from=1n to=10n",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("bench", SWITCHING)
+def test_switching_bench_turns_the_fallback_off(bench):
+    fallback_line((ROOT / "benches" / f"{bench}.sp").read_text())
+
+
+def test_transient_start_needs_the_fallback(tmp_path):
+    done = run(tmp_path, transient_deck([]))
+    log = done.stdout + done.stderr
+    assert "Transient op started" in log
+    assert re.search(r"^figure\s+=\s+5\.0+e-01", done.stdout, re.M)
+
+
+@pytest.mark.parametrize("again", [[], ["alterparam scale = 1", "reset"]])
+def test_transient_start_newton_cannot_solve_fails(tmp_path, again):
+    done = run(tmp_path, transient_deck([NO_FALLBACK, *again]))
+    log = done.stdout + done.stderr
+    assert re.search(r"gmin stepping", log), "gmin stepping was meant to stay on"
+    assert "Transient op started" not in log
+    assert "tran simulation(s) aborted" in log
+    assert not re.search(r"^figure\s+=\s+\S*\d", done.stdout, re.M), "a figure was printed"
+
+
+@pytest.mark.parametrize("text", [
+    "* no optran\n.control\ntran 1n 10n\n.endc\n",
+    "* optran after the analysis\n.control\ntran 1n 10n\noptran 1 1 1 0 1u 0\n.endc\n",
+    "* optran with the fallback on\n.control\noptran 1 1 1 1n 1u 0\ntran 1n 10n\n.endc\n",
+    "* no control section\n.options method=gear\n",
+])
+def test_switching_deck_without_the_line_is_refused(text):
+    with pytest.raises(ValueError):
+        fallback_line(text)
