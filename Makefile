@@ -127,26 +127,19 @@ turnoff: build/spice/ols_ctrl.spice
 		echo "$$name $$(grep -E '^[a-z0-9_]+ = ' build/turnoff/$$name.log | tr '\n' ' ')"; \
 	done; done
 
-# the powerup bench on the schematic netlists at every corner, one ngspice process per corner
-# running its 19 cases in sequence; it is not in the sign-off yet (row unbuilt:bench:powerup)
-powerup: build/spice/ols_ctrl.spice
-	@mkdir -p build/powerup
-	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/powerup/.spiceinit
-	@for corner in $(AMPGAIN_CORNERS); do \
-		set -- $$(echo $$corner | tr : ' '); name=$$1; process=$$2; temp=$$3; vdd=$$4; \
-		{ echo "* powerup at $$name on the schematic netlists, written by make powerup"; \
-		  echo ".lib \"$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $$process"; \
-		  echo ".temp $$temp"; echo ".param vdd=$$vdd cdom=100p rhard=0.1"; \
-		  for cell in ols_power ols_ctrl ols_limiter; do echo ".include \"$(CURDIR)/build/spice/$$cell.spice\""; done; \
-		  tail -n +2 benches/powerup.sp; } > build/powerup/$$name.sp; \
-	done
-	@cd build/powerup && for corner in $(AMPGAIN_CORNERS); do name=$${corner%%:*}; \
-		( ngspice -b $$name.sp > $$name.log 2>&1 || echo "powerup: ngspice failed at $$name" >&2 ) & \
-	done; wait
-	@for corner in $(AMPGAIN_CORNERS); do name=$${corner%%:*}; \
-		grep -q '^stalled = ' build/powerup/$$name.log || { echo "powerup: no figures at $$name" >&2; exit 1; }; \
-		echo "$$name $$(grep -E '^[a-z_]+ = ' build/powerup/$$name.log | tr '\n' ' ')"; \
-	done
+# the long form of the powerup bench, not a test: its 19 cases at every corner on the extracted
+# halves, two runs at a time (each case of about 200 us takes a few CPU-minutes there);
+# POWERUP_NETLIST=schematic runs the schematics instead (seconds a case), and POWERUP_CORNERS or
+# POWERUP_CASES narrow it. signoff sim fails on every miss of the rows, so its status is left to
+# the table, which fails on any run that is missing or did not finish.
+POWERUP_CORNERS ?= tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
+POWERUP_CASES ?= 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19
+POWERUP_NETLIST ?= extracted
+powerup: views $(PY)
+	rm -rf build/powerup
+	-signoff sim $(CONFIG) powerup --corner $(POWERUP_CORNERS) --at case=$(POWERUP_CASES) -j 2 \
+		--out build/powerup $(if $(filter schematic,$(POWERUP_NETLIST)),--schematic)
+	$(PY) -m orglimitsizer.powerup table --spec build/powerup/spec --corners $(POWERUP_CORNERS) --cases $(POWERUP_CASES)
 
 # design aid, not a test: the amplifier's input offset over 40 mismatch seeds of the kit at tt;
 # three times its sigma is the offset of the turnoff_offset bench
