@@ -1027,8 +1027,10 @@ hard short, IBIAS drops for 5 us, and EN falls 2 us into the dropout. The
 armed memory is cleared, so no corner starts the release. The weak pull-up
 turns MP off, VOUT stays above -0.10 V, and the hold engages 19 to 74 us
 after EN falls, except at ff_hot, where MP's leakage keeps the replica on and
-the weak pull-up alone holds GATE at VIN. The ``short``, ``powerup`` and
-``turnoff_load`` benches of the next issue hold these on the extracted block.
+the weak pull-up alone holds GATE at VIN. The ``short`` and
+``turnoff_load`` benches hold the turn-off on the extracted block, and
+``powerup`` the dropouts (Power-up and bias dropout, below). EN falling
+inside a dropout is run only by this design aid.
 
 The whole block
 ---------------
@@ -1128,7 +1130,8 @@ Switching into a short
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Three benches of the sign-off switch the extracted ``ols_limiter``, and
-``make powerup`` runs a fourth on the schematic. They cover findings 1 and 3
+``powerup`` (Power-up and bias dropout, below) a fourth on the extracted
+halves. They cover findings 1 and 3
 of the first review, cases A and B of the second and finding 8 of the third
 round (``doc/design_review.rst``).
 
@@ -1290,117 +1293,389 @@ loop still sees a current to hold. We did not look further into its
 waveforms. The cause is the amplifier's offset (row ``case:amp_offset``),
 and its mirror sizing is left to the doublet sweep.
 
-``make powerup`` runs ``benches/powerup.sp`` on the schematic netlists at the
-seven corners, one ngspice process per corner with its 19 cases in sequence
-(``alterparam``, ``reset``): VIN, IBIAS and EN arriving 15 us apart in each
-of the six orders, into ``rhard`` directly (cases 1 to 6) and through 20 uH
-(7 to 12), leaving 15 us apart in each order, VIN ramping over 10 us; IBIAS
-out for 5, 15 and 40 us while the limit holds ``rhard`` through 20 uH (13 to
-15) and while the switch carries 90 ohm through 20 uH (16 to 18); and a
-25 ohm overload landing 10 us after a 5 us dropout, with 180 ohm before it
-(19). Each case checks that the limit was held before anything left, or that
-the switch regulates at the limit or carries its 90 ohm fully on 40 us after
-the bias returned, and that it is off at the end (finding 8 of the third
-review: a sequence that leaves GATE undriven fails). It is not in the
-sign-off: a case of 200 us on the extracted block would cost 10 to 20
-CPU-minutes, some 4 to 6 CPU-hours per corner (row
-``unbuilt:bench:powerup``).
+Power-up and bias dropout
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: make powerup on the schematic netlists of b7da7f1 with the deck of 1642ab1 (lowest VOUT in V)
+The ``powerup`` bench (``benches/powerup.sp``) holds the enable rules of
+finding 8 of the third review: VIN, IBIAS and EN arriving and leaving in
+every order, the bias dropping out under a held short and under a load, and
+an overload landing after a dropout. It instances the two extracted halves
+side by side, ``ols_power`` with wire resistance and ``ols_ctrl`` with
+capacitance only (``parasitics = "c"`` on ``ols_ctrl`` in
+``signoff/limiter.toml``), as ``turnoff_offset`` does. Each ngspice run
+simulates one case, picked by the parameter ``case``, which the rows' ``at``
+set in the sign-off and ``make powerup`` sets for the long form.
+
+.. list-table:: Cases of the powerup bench
+   :header-rows: 1
+
+   * - Case
+     - What happens
+     - Starts from
+     - Window (us)
+   * - 1 to 6
+     - VIN, IBIAS and EN arrive 15 us apart in each of the six orders into
+       ``rhard`` directly, and leave 15 us apart in the same order from
+       110 us; VIN ramps over 10 us
+     - zero
+     - 200
+   * - 7 to 12
+     - the same through 20 uH, leaving in orders 4 to 6 and 1 to 3
+     - zero
+     - 200
+   * - 13 to 15
+     - VIN from 1 to 11 us, IBIAS at 12 us, EN at 13 us into ``rhard``
+       through 20 uH; IBIAS out for 5, 15 and 40 us from 75 us; EN falls
+       60 us after IBIAS is back
+     - zero
+     - 200 to 235
+   * - 16 to 18
+     - the same into 90 ohm through 20 uH
+     - zero
+     - 200 to 235
+   * - 19
+     - the same into 180 ohm with a 5 us dropout; a 25 ohm overload lands
+       10 us after IBIAS is back, and EN falls 55 us after that
+     - zero
+     - 205
+   * - 20
+     - EN rises at 0.5 us, VIN ramps from 1 to 11 us and IBIAS arrives at
+       12 us, into ``rhard`` through 20 uH
+     - zero
+     - 70
+   * - 21
+     - IBIAS out from 0.5 to 5.5 us while the limit holds ``rhard`` through
+       20 uH
+     - the limit holding the short
+     - 60.6
+   * - 22
+     - IBIAS out from 0.5 to 5.5 us with 180 ohm fully on; the 25 ohm
+       overload lands at 15.6 us
+     - fully on into 180 ohm
+     - 65.6
+
+Cases 1 to 19 are the long form, which ``make powerup`` runs at every corner.
+Cases 20 to 22 are the short form of the sign-off (finding 11 of the fourth
+review), one case for each kind of row: an arrival through 20 uH, a dropout
+into the held short and the overload after a dropout. Case 20 brings EN up
+first, because that order asks the most of the enable: VIN ramps with EN
+high and no bias, so only the weak pull-up drives GATE, and when the bias
+arrives the amplifier is connected whatever GATE is doing. Case 21 is case
+13 and case 22 is case 19, each started from the state they reach before
+the dropout. The short form runs at tt, ss_cold and ff_hot, chosen by
+mechanism (finding 12 of the fourth review): ss_cold has the deepest
+departures and the slowest start, and ff_hot has MP's leakage at VIN and the
+hold from the timer.
+
+Each case decides what it prints. A figure that was not decided is not
+printed, so its row fails rather than reading a half-finished event.
+
+* An arrival (cases 1 to 12 and 20) is held at the limit if the current over
+  the 2 us before the first departure (in case 20, before the end of the
+  run) lies in the band of 42.5 to 57.5 mA and differs by less than 1% from
+  its mean over the 2 us ending 4 us earlier. Only then is ``overshoot_pct``
+  printed, the peak from the first arrival on over that current.
+* A dropout (cases 13 to 18 and 21) must leave the switch regulating at the
+  limit by the same test, or for 90 ohm carrying 93 to 100% of VIN/90 ohm,
+  55 us after IBIAS is back. The long cases must also have held their load
+  by that test before IBIAS left.
+* The overload (cases 19 and 22) prints ``ilim_ma``, the current 50 us after
+  the 25 ohm landed, if it is settled by the same test, and the case must
+  find it in the band.
+* The long cases end with EN low and must then be off: VIN gone, or GATE
+  within 50 mV of VIN with under 2 mA flowing, as in ``short``.
+* ``vout_min_v`` is the lowest VOUT from the first departure or the dropout
+  to the end of the run, printed only if the case ended as it should.
+* ``end_ok`` is 1 if every check of the case held and 0 otherwise. This is
+  the "regulating or off at the end" measure of finding 8.
+
+The windows come from the schematic. The amplifier reconnects 15 to 29 us
+after the bias returns (case 21 on the halves, ff_hot the soonest and
+ss_cold the latest). 40 us after the return, where the deck of 1642ab1
+checked, the current at ss_cold still moved 6.6% in 4 us on the schematic,
+and 55 us is enough at the three corners of the short form on both
+netlists. After the overload lands the loop brings the current down from
+its fully-on value, and at ff_hot it still moved 2.3% in 4 us after 40 us,
+so the limit is read after 50 us. The long dropouts start at 75 us and not 60 us, because at ss_cold
+the arrival was still moving by 1.5% in 4 us at 60 us. The arrival cases
+start from zero with ``uic``, because from the nodesets Newton went into gmin
+stepping at VIN = 0.
+
+The sign-off holds the short form to four rows of the project, each on the
+cases that print its figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+     - Cases
+   * - ``powerup_overshoot``
+     - ``powerup.overshoot_pct``
+     - at most 35%
+     - 20
+   * - ``powerup_undershoot``
+     - ``powerup.vout_min_v``
+     - at least -0.3 V
+     - 21
+   * - ``powerup_limit``
+     - ``powerup.ilim_ma``
+     - 42.5 to 57.5 mA
+     - 22
+   * - ``powerup_end``
+     - ``powerup.end_ok``
+     - at least 1
+     - 20, 21, 22
+
+The bounds are those of the locked overshoot, turn-off undershoot and limit
+rows. ``tests/test_powerup_deck.py`` runs the deck's parameters and control
+section in ngspice on stand-in waveforms, with cases just inside and outside
+every bound, earliest arrivals and first departures in each order, and
+missing waveforms.
+
+Saved starting points
+^^^^^^^^^^^^^^^^^^^^^
+
+Cases 21 and 22 start from the operating point of the halves in their state
+(the limit into 0.1 ohm, state 3 of ``benches/nodesets_halves.inc``, and
+fully on, state 0), which ngspice solves at the start of the transient from
+the schematic's nodesets at the corner. To show that this is the state the
+long form reaches, we ran cases 13 and 19 from the decks that ``signoff
+sim`` wrote for cases 21 and 22 just before f9990cb (the same circuit and
+the same cases 21 and 22; the long cases then dropped IBIAS at 60 us), with
+the case changed and the run stopped at 59.9 us, and compared every node
+voltage and branch current with the saved point (``python -m
+orglimitsizer.powerup start``).
+
+* At tt and ff_hot every one of the 3,241 values agreed within 0.5 mV, and
+  the branch currents within 10 uA, except 11 to 14 inner nodes of stacks
+  that are off: the weak pull-up's 11 (``mwp_*``, up to 2.16 V against
+  1.80 V at tt, charged above VIN while VIN ramped), and at tt three inner
+  nodes of logic gates' series stacks (``ghld_p2``, ``grel_p2``, ``gx_n``).
+  GATE agreed within 0.03 mV and the load current within 0.02%. When the
+  weak pull-up turns on at the dropout, the extra charge of its stack is
+  some tens of fC against more than 3 pF on GATE, a few mV.
+* At ss_cold the long case had not settled at 59.9 us: 48.85 mA against the
+  saved 49.91 mA, with IREF's cascode gate ``vc`` 0.10 V under its final
+  value. At -40 C the bias line charges the ramp capacitor CR slowly, so the
+  limit creeps up for longer than the window. Case 21 itself reads 49.18 mA
+  55 us after the bias returns at ss_cold for the same reason. The long
+  form's dropouts now start at 75 us, where the arrival has settled by the
+  1% test but not to the final value, so at ss_cold the short form starts
+  1.4% higher in current than the long form (49.91 against 49.24 mA).
+  Both read the same lowest VOUT (Results, below).
+
+Results
+^^^^^^^
+
+The short form on the extracted halves, ``signoff sim signoff/limiter.toml
+powerup --corner tt,ss_cold,ff_hot`` at f9990cb:
+
+.. list-table:: Short form, extracted halves, f9990cb
    :header-rows: 1
 
    * - Corner
-     - Arrivals: peak over held (%)
+     - Case 20: overshoot (%), held (mA)
+     - Case 21: lowest VOUT (V), 55 us after IBIAS is back (mA)
+     - Case 22: peak before the loop acts, limit (mA)
+     - ``end_ok``
+   * - tt
+     - 0.0001, 50.51
+     - -0.343, 50.51
+     - 73.8, 50.35
+     - 1, 1, 1
+   * - ss_cold
+     - 0.018, 49.20
+     - -0.343, 49.18
+     - 65.2, 48.98
+     - 1, 1, 1
+   * - ff_hot
+     - 0.00002, 51.40
+     - -0.308, 51.40
+     - 81.9, 51.19
+     - 1, 1, 1
+
+Every case ends as it should, no arrival overshoots, and the limit after the
+overload is in the band, but case 21 misses the undershoot bound at all three
+corners (row ``limiter:spec:powerup_undershoot``). The same three cases on
+the schematic netlists read -0.389, -0.394 and -0.347 V there.
+
+The long form on the extracted halves, ``make powerup`` at f9990cb (tt
+alone, then the other six corners in one run), gave these figures. Every one
+of the 133 cases ended as it should (``end_ok`` 1), and no arrival
+overshot.
+
+.. list-table:: Long form, extracted halves, make powerup at f9990cb: lowest VOUT (V) unless named
+   :header-rows: 1
+
+   * - Corner
+     - Arrivals: greatest overshoot (%)
      - Departures, 0 uH
      - Departures, 20 uH (case)
-     - IBIAS out, held short
-     - IBIAS out, 90 ohm
-     - Overload: peak, at 40 us (mA)
-     - Stalled
+     - IBIAS out, held short (13 to 15)
+     - IBIAS out, 90 ohm (16 to 18)
+     - Overload (19): peak, limit (mA)
    * - tt
      - 0.000
-     - 0.000
-     - -0.73 (11)
-     - -0.40
-     - -0.028
-     - 76.3, 50.83
-     - 0
+     - -0.000
+     - -0.784 (11)
+     - -0.344
+     - -0.015
+     - 73.8, 50.35
    * - tt_cold
      - 0.000
-     - 0.000
-     - -0.81 (11)
-     - -0.36
-     - -0.034
-     - 76.4, 50.35
-     - 0
+     - -0.000
+     - -0.855 (11)
+     - -0.314
+     - -0.009
+     - 73.9, 50.14
    * - tt_hot
      - 0.000
-     - 0.000
-     - -0.58 (11)
-     - -0.41
-     - -0.009
-     - 76.0, 52.32
-     - 0
+     - -0.000
+     - -0.653 (10)
+     - -0.361
+     - -0.010
+     - 73.6, 50.85
    * - ss_cold
      - 0.014
-     - 0.000
-     - -0.82 (10)
-     - -0.40
-     - -0.038
-     - 67.5, 48.81
-     - 0
+     - -0.000
+     - -0.900 (11)
+     - -0.343
+     - -0.014
+     - 65.1, 48.97
    * - ss_hot
      - 0.000
-     - 0.000
-     - -0.58 (10)
-     - -0.45
-     - -0.028
-     - 67.5, 51.51
-     - 0
+     - -0.000
+     - -0.681 (10)
+     - -0.390
+     - -0.020
+     - 65.4, 50.54
    * - ff_cold
      - 0.000
-     - 0.000
-     - -0.79 (11)
-     - -0.29
-     - -0.025
-     - 84.7, 51.03
-     - 0
+     - -0.000
+     - -0.752 (11)
+     - -0.281
+     - -0.008
+     - 82.2, 50.55
    * - ff_hot
      - 0.000
-     - 0.000
-     - -0.57 (10)
-     - -0.35
-     - 0.052
-     - 84.2, 52.86
-     - 0
+     - -0.000
+     - -0.603 (10)
+     - -0.313
+     - 0.061
+     - 81.9, 51.19
 
-No case stalled, and no arrival overshot. The departures through 20 uH and
-the dropouts into the held short fail the undershoot bound, in three ways,
-each a row of ``signoff/pending``:
+The long cases 13 and 19 agree with the short form's 21 and 22: -0.344,
+-0.343 and -0.313 V against -0.343, -0.343 and -0.308 V, and 50.35, 48.97
+and 51.19 mA against 50.35, 48.98 and 51.19 mA at tt, ss_cold and ff_hot.
+On the schematic netlists the same target (``make powerup
+POWERUP_NETLIST=schematic``, f9990cb) read the dropouts into the held short
+0.01 to 0.06 V deeper (-0.293 V at ff_cold to -0.448 V at ss_hot), and the
+departures through 20 uH at -0.560 to -0.822 V, shallower than on the halves
+except at ff_cold, with the same verdicts of ``end_ok``.
 
-* IBIAS leaving while the limit holds the short (cases 7, 12 and 13 to 15)
-  or inside the ramped turn-off (case 9), -0.29 to -0.46 V (row
-  ``case:powerup_ibias_loss``). Within 0.1 us of the bias step the
-  amplifier's output rises and pulls GATE up through the transmission gate,
-  which the bias-present detector opens only 0.3 to 0.4 us later (case 13
-  at tt: GATE from 0.924 to 0.986 V in 0.3 us, the current from 50.7 to
-  46.7 mA). The Split & Filter mirror does it. CF holds M2's gate, so M2
-  keeps its 6/7 of the mirror's current while the fold current falls with
-  the tail, M1 alone gives way, and its gate collapses with M3's: in our own
-  run of case 13 at tt, M3 fell from 3.3 to 0.03 uA within 0.1 us while the
-  PMOS cascode still fed 1.8 uA into the output. Holding REF (an RC of about 15 us
-  on IREF's gate) changed nothing; a bias-present pull-up four or eight
-  times stronger opened the gate sooner and gave -0.25 V at tt but still
-  -0.35 to -0.40 V at ss_cold and ss_hot, so neither was kept.
-* VIN leaving first while the short carries the limit (cases 10 and 11),
-  -0.57 to -0.82 V, or inside the ramped turn-off (case 8), down to -0.54 V
-  at ss_hot (row ``case:powerup_vin_first``). Without a supply the switch
-  cannot carry the current down, and the clamp takes it.
-* The 25 ohm overload after a dropout (case 19, row
-  ``case:powerup_overload_reconnect``) lands while the amplifier still waits
-  for the Split & Filter replica, about 18 us after the bias returns, so the
-  switch carries its fully-on current of 67 to 85 mA until it reconnects.
-  40 us after landing the current is in the limit band at every corner.
+Three things miss, each a row of ``signoff/pending``:
+
+* IBIAS leaving while the limit holds the short (cases 7, 12, 13 to 15 and
+  21) drives VOUT to -0.308 V (ff_hot) to -0.390 V (ss_hot) on the extracted
+  halves, at every corner but ff_cold (-0.281 V), and inside the ramped
+  turn-off (case 9) to -0.316 to -0.398 V at tt, tt_hot, ss_hot and ff_hot
+  (row ``case:powerup_ibias_loss``).
+  We looked into this on the schematic of b7da7f1 (case 13 at tt): within
+  0.1 us of the bias step the amplifier's output rises and pulls GATE up
+  through the transmission gate, which the bias-present detector opens only
+  0.3 to 0.4 us later (GATE from 0.924 to 0.986 V in 0.3 us, the current
+  from 50.7 to 46.7 mA). The Split & Filter mirror does it. CF holds M2's
+  gate, so M2 keeps its 6/7 of the mirror's current while the fold current
+  falls with the tail, M1 alone gives way, and its gate collapses with M3's
+  (M3 from 3.3 to 0.03 uA within 0.1 us) while the PMOS cascode still feeds
+  1.8 uA into the output. Holding REF (an RC of about 15 us on IREF's gate)
+  changed nothing, and a bias-present pull-up four or eight times stronger
+  opened the gate sooner and gave -0.25 V at tt but still -0.35 to -0.40 V
+  at ss_cold and ss_hot, so neither was kept.
+* VIN leaving first while the short carries the limit (cases 10 and 11)
+  drives VOUT to -0.602 V (ff_hot) to -0.900 V (ss_cold), where the clamp
+  DCL takes the inductor current, and inside the ramped turn-off (case 8) to
+  -0.462 V at tt_hot and -0.628 V at ss_hot (row ``case:powerup_vin_first``).
+  Without a supply the switch cannot carry the current down.
+* The 25 ohm overload after a dropout (cases 19 and 22) lands while the
+  amplifier still waits for the Split & Filter replica, so the switch
+  carries its fully-on current of 65.1 to 82.2 mA until the loop acts, 22 to
+  25 us after landing in the short form. 50 us after landing the current is
+  in the band, 48.97 to 51.19 mA (row ``case:powerup_overload_reconnect``).
+
+The extracted halves also show what the schematic does not. When IBIAS
+arrives with EN already high, ``rdy`` and with it ``conn`` go high for about
+0.15 us at the bias step, before the replica has settled, and the
+amplifier's output, still at the bottom, pulls GATE down through the
+transmission gate (our own run of case 20 at tt with steps of at most 20 ns,
+from the deck of f9990cb). In case 20 GATE falls by 0.39 V at tt, 0.48 V at
+ss_cold and 0.32 V at ff_hot within 2 us of the bias step, against 0.07 to
+0.10 V on the schematic, and only the weak pull-up raises it again. Until
+the amplifier connects some 20 us later the switch carries what that GATE
+gives, with no loop: 12 mA at tt and 51 mA at ff_hot. The long cases 2, 5
+and 11, where IBIAS also comes last with EN high, show the same at every
+corner: GATE falls by 0.33 to 0.58 V, and the switch carries up to 26 mA at
+tt_hot and 46 mA at ff_hot. The current stays under the held limit, so no
+row fails, but the enable's rule that the mirror is never connected before
+it has settled is broken (row ``case:powerup_bias_arrival``). We did not
+trace which capacitance of ``ols_ctrl`` lifts ``rdy``.
+
+Two ``signoff sim`` runs of the same layout (f9990cb and the tree before
+it, same ``ols_power`` and ``ols_ctrl``) extracted netlists whose node names
+differ, and case 21 at ff_hot read -0.3108 V in one and -0.3085 V in the
+other; tt and ss_cold agreed to the digits shown. So a change of a few mV in
+these figures between sign-off runs is not a change of the design.
+
+Cost
+^^^^
+
+CPU time of each run of the short form, as ``signoff sim`` wrote it at
+f9990cb and run again with ngspice under ``/usr/bin/time``, two at a time,
+next to one ``short`` run at tt through 20 uH on the halves, with the rest
+of the machine busy (load average 6 to 7 on eight cores):
+
+.. list-table:: CPU time per run (s), f9990cb
+   :header-rows: 1
+
+   * - Corner
+     - Case 20 (70 us)
+     - Case 21 (60.6 us)
+     - Case 22 (65.6 us)
+   * - tt
+     - 54.1
+     - 31.7
+     - 35.3
+   * - ss_cold
+     - 56.1
+     - 20.9
+     - 24.1
+   * - ff_hot
+     - 48.6
+     - 20.0
+     - 22.0
+
+The nine runs take 312.7 CPU-s, 5.2 CPU-minutes. The ``short`` run on the
+halves took 53.3 CPU-s beside them and 56.0 CPU-s alone after them, so the
+short form costs about 5.7 of those runs. At the issue's machine speed, where
+the same ``short`` run took 145 s, that is about 830 CPU-s, 13.8
+CPU-minutes, within the 15 CPU-minutes of the budget table. The case 21 and
+22 runs at ss_cold and ff_hot read the netlist twice (``reset`` for the
+nodesets at the corner's temperature) and are still the cheapest. ``signoff
+sim`` of the nine runs with its extraction took 6.1 CPU-minutes in all.
+
+The long form took 19 minutes on two cores at tt (36.6 CPU-minutes with
+its extraction) and 167 minutes for the other six corners (331.5
+CPU-minutes), so about 6.1 CPU-hours in all, on the same busy machine. By
+the wall time of each run, two at a time, the corners took 2,230 s (tt),
+2,278 s (tt_cold), 4,233 s (tt_hot), 3,103 s (ss_cold), 3,364 s (ss_hot),
+2,655 s (ff_cold) and 4,276 s (ff_hot). At tt a case took 71 to 81 s
+directly into the short and 88 to 180 s through 20 uH or with a dropout.
+At tt_hot and ff_hot cases 3, 4, 6, 7, 9 and 12 took 222 to 754 s (case 6
+at tt_hot the longest); we did not look into where those runs spent their
+time. The schematic long form took 6.2 minutes on two cores for all seven
+corners.
 
 Simulation cost
 ~~~~~~~~~~~~~~~

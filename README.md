@@ -52,9 +52,20 @@ corner, and are not tests either:
     make turnoff    # enable into the hard short through 20 uH, then the ramped turn-off,
                     # and EN falling inside an IBIAS dropout
     make offset     # the amplifier's input offset over 40 mismatch seeds of the kit at tt
-    make powerup    # the powerup bench: VIN, IBIAS and EN arriving and leaving in every
-                    # order, IBIAS dropouts and an overload after one, 19 cases per corner
-                    # (not in the sign-off yet, for its cost on the extracted block)
+
+The sign-off runs three cases of the `powerup` bench at tt, ss_cold and
+ff_hot. Its long form, all 19 cases at all seven corners on the extracted
+halves, is a make target of its own and not part of `make test`:
+
+    make powerup    # VIN, IBIAS and EN arriving and leaving in every order, IBIAS
+                    # dropouts and an overload after one; a table of what each case decided
+
+It runs `signoff sim` two runs at a time. One corner took 37 CPU-minutes (19
+minutes on two cores) at tt, so `make powerup POWERUP_CORNERS=tt` runs one
+corner and `POWERUP_CASES=13,19` some cases. `make powerup POWERUP_NETLIST=schematic` runs the same cases on the
+schematics in a few minutes for design work. The target fails when a run is
+missing or did not finish, and prints the cases that missed a bound without
+failing on them.
 
 `make shortplot` draws the worst switch-on of the last sign-off run into
 `doc/short_worst.png` (it installs matplotlib into `.venv` if it is missing).
@@ -92,7 +103,7 @@ root, and never edited:
 
 | Path | Holds |
 |---|---|
-| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost` and `sensecopy`, the device list of `ols_ctrl` (`ctrl.py`) |
+| `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost` and `sensecopy`, the tables of the `powerup` runs (`powerup`), the device list of `ols_ctrl` (`ctrl.py`) |
 | `design/` | parameter sets |
 | `benches/` | ngspice decks, one per bench; `aid/` holds the decks of the design aids |
 | `signoff/` | `limiter.toml`, the locked limits copy, `pending` |
