@@ -1,6 +1,6 @@
 * powerup: VIN, IBIAS and EN arriving, leaving and dropping out, one case a run
 
-* Cases (the parameter case, set by signoff from the rows' at):
+* Cases (the parameter case, from the rows' at in the sign-off or from make powerup):
 *  1-6    arrive in order 1-6 into rhard directly, leave in the same order
 *  7-12   arrive in order 1-6 into rhard through 20 uH, leave in order 4-6, 1-3
 *  13-15  IBIAS out for 5, 15 and 40 us while the limit holds rhard through 20 uH
