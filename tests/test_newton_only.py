@@ -89,7 +89,7 @@ def test_deck_without_the_lines_is_refused(text):
 
 # The switching benches keep gmin and source stepping for their starting point, but not the fallback
 
-SWITCHING = ["short", "turnoff_load", "turnoff_offset", "startup"]
+SWITCHING = ["short", "turnoff_load", "turnoff_offset", "startup", "powerup"]
 NO_FALLBACK = "optran 1 1 1 0 1u 0"
 
 
