@@ -2051,7 +2051,13 @@ this netlist decide how the DC benches are written.
   to the fallback and printed 10 V on the capacitor; with the two options,
   straight to the fallback; with both lines, before and after ``reset``, it
   stopped. ``tests/test_newton_only.py`` runs that deck with the lines it
-  finds in each of the three benches.
+  finds in each of the three benches. The benches that switch in time start
+  their transient from an operating point too, and there the stepping is a
+  fair way to it, so they open their control section with ``optran 1 1 1 0
+  1u 0`` alone: gmin and source stepping stay on and the fallback is off,
+  also after ``reset``. The same test runs the deck with that line ahead of
+  a transient, which must stop with "tran simulation(s) aborted". None of the
+  switching runs of the sign-off at 569c9da needed any stepping.
 
 With the nodesets, every DC bench of the seven corners converged directly on
 the extracted block (our own runs of each bench on the deck header and the
@@ -2545,6 +2551,114 @@ trial setting and without it, two at a time, one after the other.
   50 ns. At tt, ss_cold and ff_hot its turn-on time and inrush moved by under
   0.03% and its GATE slope by 0.2%, for 36 to 38% fewer iterations
   (418f136). At 200 ns the slope moved by 2.7%.
+
+The whole sign-off on two cores
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the switching benches on the halves, ``ols_ctrl`` in channels by
+function, MP in 20 um fingers and the mismatch samples solved by Newton
+alone, the whole ``.ci/run`` on a clean clone of 569c9da, held to two cores
+by ``taskset -c 0,1`` with an empty HOME on an otherwise idle machine, took
+1,016 s: install 13 s, build 4 s, tests 28 s, sign-off 967 s (spec 905 s,
+faults 61 s, pex 54 s, lvs 39 s, drc 31 s, lef 4 s, partly side by side),
+hand checks 4 s. The CI run at cc17c84 took 3,074 s on eight cores, about
+158 minutes on two, and its ngspice runs added up to 19,461 run-seconds;
+these add up to 1,672, with the ``powerup`` short form new among them.
+
+.. list-table:: Wall time of each ngspice run, two at a time on two cores, .ci/run at 569c9da (s)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - short, 0 / 0.2 / 1 / 5 / 20 uH
+     - 26 / 28 / 32 / 38 / 33
+     - 17 / 31 / 35 / 34 / 33
+     - 15 / 17 / 16 / 18 / 18
+     - 12 / 22 / 27 / 28 / 34
+     - 15 / 14 / 18 / 33 / 27
+     - 17 / 23 / 23 / 25 / 27
+     - 12 / 12 / 15 / 17 / 12
+   * - turnoff_load
+     - 22
+     - 17
+     - 17
+     - 19
+     - 19
+     - 22
+     - 16
+   * - turnoff_offset
+     - 32
+     - 38
+     - 26
+     - 35
+     - 21
+     - 26
+     - 16
+   * - startup
+     - 8
+     - 6
+     - 6
+     - 7
+     - 6
+     - 6
+     - 6
+   * - powerup, case 20 / 21 / 22
+     - 49 / 31 / 34
+     -
+     -
+     - 40 / 17 / 18
+     -
+     -
+     - 43 / 26 / 23
+   * - limit, 0.1 / 25 ohm
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
+     - 3 / 2
+   * - iq
+     - 5
+     - 5
+     - 6
+     - 6
+     - 7
+     - 6
+     - 5
+   * - ron
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+
+The 40 mismatch samples of ``limit`` took 2 to 4 s each, 120 s in all. By
+bench the runs add up to: ``short`` 803 s, ``powerup`` 282 s,
+``turnoff_offset`` 195 s, ``limit`` with its samples 160 s, ``turnoff_load``
+132 s, ``startup`` 45 s, ``iq`` 39 s and ``ron`` 16 s.
+
+The issue set one more target, a ``short`` run at tt through 20 uH in at
+most 60 CPU-s where the whole block took 476 s, three runs at once on an
+otherwise idle machine. We took the run folders of that case and ran the
+three netlists with ngspice, three at once, beside two ``powerup`` runs of
+our own: the whole block of d823f07 (the design of cc17c84) took 260.3
+CPU-s, its halves 72.0 s, and the halves at b431790 (the layouts of
+569c9da) 41.8 s. Scaled by the whole block, the halves now take about 76
+CPU-s at the speed of the issue's run, so that target is missed (row
+``simcost:short_tt_20uH``, which lists what was tried). Of those 41.8 s,
+13.3 s are the evaluation of the 824 devices and 20.9 s the factorisation
+of 4,047 equations with 36,966 fill-ins; the coupling that signoff spreads
+over four nodes of each net and the finger bodies chained along the wells
+are what is left in the layout (The switch array, above).
 
 
 Rules for the test mux
