@@ -2507,6 +2507,43 @@ settled check opens, and the switch was off at most 46.2 us after EN fell
 (ss_hot), 6.3 us before the end-of-run check, as on the whole block, so the
 windows of ``short`` have little to give.
 
+The layouts of both halves changed after these runs (MP in 20 um fingers,
+``ols_ctrl`` in channels by function), so we ran ``make halves`` again on
+the layouts of 569c9da, at 2125f46, from 20:24 to 20:31 UTC on an otherwise
+idle machine. It passed.
+
+.. list-table:: make halves at 2125f46: whole extracted ols_limiter against the two halves
+   :header-rows: 1
+
+   * - Bench, corner
+     - Peak and settled current, halves against whole
+     - Lowest VOUT, whole and halves (V)
+   * - short, tt
+     - -0.220%, -0.220%
+     - -0.10482, -0.10434
+   * - short, ss_cold
+     - -0.171%, -0.169%
+     - -0.14350, -0.14349
+   * - short, ff_hot
+     - -0.223%, -0.223%
+     - -0.07752, -0.07693
+   * - turnoff_load, tt
+     - +0.001% (current before EN falls)
+     - -0.01401, -0.01820
+   * - turnoff_load, ss_cold
+     - +0.002%
+     - -0.01410, -0.01155
+   * - turnoff_load, ff_hot
+     - +0.000%
+     - +0.05113, +0.05115
+
+The limit now reads 0.17 to 0.22% lower on the halves, against 0.04 to
+0.07% before; the whole block's limit rose by about 0.2% with the new
+``ols_ctrl`` (the whole-block ``short`` at tt read 50.78 mA against 50.55 mA),
+while the halves moved less. The lowest VOUT agrees within 4.2 mV. In these
+runs one ``short`` through 20 uH at tt took 113.4 CPU-s of analysis on the
+whole block and 40.4 CPU-s on the halves, two at a time.
+
 Note that signoff names the pieces of a net differently each time it
 extracts the same layout (``VOUT__label3xt297`` in one extraction,
 ``VOUT__label3xt196`` in the next, with the same resistor and capacitor
