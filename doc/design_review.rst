@@ -42,7 +42,9 @@ Findings of the first review
        ``make powerup`` on the schematic (``doc/design.rst``, Switching into
        a short). ``ols_ctrl`` keeps its bias and mirror running with EN low
        and connects the amplifier only once a replica of M2's gate has
-       settled. No case overshoots: 0.067% at most (ss_cold, 5 uH) in the sign-off run of ``.ci/run`` at b7da7f1.
+       settled. No case overshoots: 0.066% at most (ss_cold, 1 uH) in the
+       two-core sign-off run of ``.ci/run`` at 569c9da, on the extracted
+       halves.
    * - 2. The limit does not act while the switch is in triode: with RS alone
        in MS's source a 25 ohm overload stayed fully on at 70 to 79 mA, and
        the loop had two operating points at ss_hot into 20 ohm.
@@ -68,7 +70,8 @@ Findings of the first review
        ``ols_power`` contains. The second review sharpened the release (case
        B below).
      - ``short`` bench, row ``turnoff_undershoot``, at every corner and
-       ``lsc`` on the extracted block: -0.145 V at worst (tt_cold, 20 uH) in the sign-off run of ``.ci/run`` at b7da7f1. ``ols_ctrl`` ramps IREF
+       ``lsc`` on the extracted halves: -0.156 V at worst (tt_cold, 20 uH) in the
+       two-core sign-off run of ``.ci/run`` at 569c9da. ``ols_ctrl`` ramps IREF
        to zero through its cascode gate.
    * - 4. The doublet acts on only half of the amplifier's signal, so a
        product-form model overstated the phase margin at 20 uH by 5 to 10 deg.
@@ -136,9 +139,9 @@ yet, so the rule each needs is written into the description of the part in
        on GATE, and when the bias arrives the strong hold waits until GATE is
        near VIN (rows A1 to A3 below give the reasons).
      - ``benches/powerup.sp``, cases 1 to 12, by ``make powerup`` on the
-       schematic at every corner: no arrival overshoots. It is not in the
-       sign-off yet, for its cost on the extracted block (row
-       ``unbuilt:bench:powerup``).
+       extracted halves at every corner (f9990cb): no arrival overshoots,
+       0.014% at most (ss_cold). The sign-off runs the arrival through 20 uH
+       at tt, ss_cold and ff_hot (row ``powerup_overshoot``).
    * - B. Turn-off pulls GATE to VIN while current still flows. After the IREF
        ramp the loop regulates to Vos/RP, 1.3 mA for a 1 mV offset, and
        releasing GATE at once rings VOUT to -1.3 mA sqrt(20 uH/100 pF) =
@@ -150,10 +153,13 @@ yet, so the rule each needs is written into the description of the part in
        GATE is released by a current of at most 1 uA (about 0.3 V/us)
        instead of being switched.
      - ``turnoff_load`` bench (90 ohm through 20 uH), row
-       ``turnoff_load_undershoot``: -0.017 V at worst (ss_hot) in that run; it first found the hold
+       ``turnoff_load_undershoot``: -0.019 V at worst (ss_hot) in the two-core
+       sign-off run at 569c9da; it first found the hold
        timer cutting the switch at -0.77 V, now eight times longer.
        ``turnoff_offset`` bench (3-sigma offset in the SNS wire), row
-       ``turnoff_offset_undershoot``: -0.24 to -0.47 V at six corners, and at ff_hot GATE 52 mV under VIN at the end, so no figure, listed in
+       ``turnoff_offset_undershoot``: with 20.3 mV (three times the corrected
+       offset sigma) -0.152 to -0.337 V, below -0.3 V at the three cold
+       corners, listed in
        ``signoff/pending`` with the amplifier's offset as its cause.
    * - C. Selecting REF on the test mux during a short shares charge between
        a 10 pF pad at 0 V and CREF: REF falls from VIN - 0.04 V to about
@@ -191,8 +197,10 @@ fix ``ols_ctrl`` follows.
      - Fails the ``turnoff_undershoot`` row whenever IBIAS falls with EN.
      - Without IBIAS only a bias-free weak pull-up of at most 0.1 uA acts on
        GATE, and IBIAS must stay present for 25 us after EN falls.
-     - ``make powerup`` (schematic), departures with IBIAS first and the
-       dropouts into the held short: -0.29 to -0.45 V over the corners,
+     - ``make powerup`` on the extracted halves (f9990cb), departures with
+       IBIAS first and the dropouts into the held short: -0.28 V (ff_cold) to
+       -0.39 V (ss_hot) over the corners, and the sign-off's 5 us dropout
+       -0.308 to -0.341 V (row ``powerup_undershoot``),
        because the amplifier's output rises before the transmission gate
        opens, as the Split & Filter mirror's output collapses first (row
        ``case:powerup_ibias_loss``).
@@ -315,12 +323,14 @@ stand-ins of MP without an amplifier. The plan took in the fix before
        drives GATE. With EN high the amplifier is connected once the M2
        replica shows the mirror settled, whatever GATE is doing. The hold
        applies only with EN low.
-     - ``benches/powerup.sp`` by ``make powerup`` on the schematic, every
-       corner: every case ends with a check that the switch regulates or is
-       off, and none stalled. The 25 ohm overload after a 5 us dropout lands
-       before the amplifier has reconnected, so the switch carries its
-       fully-on current until then, and is in the limit band 40 us after
-       landing (row ``case:powerup_overload_reconnect``). In ``ols_ctrl`` the state logic is
+     - ``benches/powerup.sp`` by ``make powerup`` on the extracted halves,
+       every corner (f9990cb), and the sign-off's row ``powerup_end`` at tt,
+       ss_cold and ff_hot: every case ends with a check that the switch
+       regulates or is off, and none stalled. The 25 ohm overload after a
+       5 us dropout lands before the amplifier has reconnected, so the switch
+       carries its fully-on current until then, and is in the limit band
+       50 us after landing (row ``powerup_limit``, 49.0 to 51.4 mA at
+       569c9da; row ``case:powerup_overload_reconnect``). In ``ols_ctrl`` the state logic is
        static CMOS on the signals ``rdy``, ``conn``, ``rel`` and ``hold``
        (``orglimitsizer.ctrl``).
 
