@@ -27,11 +27,11 @@ figures of that run against our own calculations (`make handcheck`). Our own
 layout check on MP's guard rings runs alone with `make rings`.
 
 The benches that switch in time (`short`, `turnoff_load`, `turnoff_offset`,
-`startup` and `powerup`) instance the two extracted halves side by side, `ols_power`
-with wire resistance and `ols_ctrl` extracted with capacitance only, which
-costs about a quarter of the whole block's run. `limit`, `ron` and `iq` run on
-the whole `ols_limiter` with wire resistance. The halves stand in for the
-block only while `make halves` agrees with it (below).
+`startup` and `powerup`) instance the two extracted halves side by side,
+`ols_power` with wire resistance and `ols_ctrl` extracted with capacitance
+only, which costs about a quarter of the whole block's run. `limit`, `ron`
+and `iq` run on the whole `ols_limiter` with wire resistance. The halves
+stand in for the block only while `make halves` agrees with it (below).
 
 The benches start Newton's method from `benches/nodesets.inc`, GATE, the
 block's inputs IBIAS, REF and SNS and the control half's nets as the schematic
@@ -128,7 +128,7 @@ root, and never edited:
 | Path | Holds |
 |---|---|
 | `src/orglimitsizer/` | units and parameters, netlist and LEF writers, layout primitives and cells (`layout/`, one file each), our own checks (`checks/`), the design aids `rcgroups`, `simcost`, `sensecopy`, `coupling` and `halves`, the tables of the `powerup` runs (`powerup`), the device list of `ols_ctrl` (`ctrl.py`) |
-| `design/` | parameter sets |
+| `design/` | parameter sets, and the offset record that `make offset` writes |
 | `benches/` | ngspice decks, one per bench; `aid/` holds the decks of the design aids |
 | `signoff/` | `limiter.toml`, the locked limits copy, `pending` |
 | `doc/` | design description, design review table |
