@@ -2102,7 +2102,7 @@ and of 96643a1 (at every corner, none of which needed more than Newton).
      - 2.1215, 2.1215
 
 Only the two tt limits moved, because Newton stops within its tolerance
-wherever it came from. With ``.options reltol=1e-6`` added by hand to the
+wherever it came from. With ``.options reltol=1e-6`` added to copies of the
 decks of both runs, both starts read 50.5486 mA into 0.1 ohm and 50.3341 mA
 into 25 ohm, so the old and the new figures lie 0.05 and 0.04 mA either side
 of the same solution.

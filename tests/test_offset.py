@@ -64,7 +64,7 @@ def test_record_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace(offset.HEADER, "# written by hand"),
+    lambda text: text.replace(offset.HEADER, "# an edited copy"),
     lambda text: text.replace("sigma_mv = 3.000", "sigma_mv = 2.000"),
     lambda text: text.replace("seeds = 3", "seeds = 4"),
     lambda text: text.replace("slope_ma_per_mv = 1.2000", "slope_ma_per_mv = 2.4000"),
