@@ -10,17 +10,6 @@ RECORD = pathlib.Path(__file__).resolve().parents[1] / "design" / "offset.toml"
 POINTS = [(-2.0, 48.2), (0.0, 50.6), (2.0, 53.0)]
 
 
-def test_figures_reads_every_line():
-    assert offset.figures("offset_mv = 1.5\nilim_ma = 50\noffset_mv = -2\n") == \
-        {"offset_mv": [1.5, -2.0], "ilim_ma": [50.0]}
-
-
-@pytest.mark.parametrize("log", ["offset_mv = abc\n", "offset_mv = nan\n", "ilim_ma = inf\n"])
-def test_figures_rejects_garbled_numbers(log):
-    with pytest.raises(MeasureError):
-        offset.figures(log)
-
-
 def test_spread_is_mean_and_sample_sigma():
     assert offset.spread([1.0, 3.0]) == (2.0, pytest.approx(2 ** 0.5))
 

@@ -12,6 +12,8 @@ import subprocess
 import sys
 import tomllib
 
+from .printed import NUMBER, printed
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "limiter.toml"
 BLOCK = ROOT / "build" / "spice" / "ols_limiter.spice"
@@ -34,8 +36,6 @@ ANALYSIS_TIME = "Total analysis time (seconds)"
 ELAPSED_TIME = "Total elapsed time (seconds)"
 ITERATIONS = "Total iterations"
 TIMEPOINTS = "Transient timepoints"
-
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 PASSED, FAILED = 0, 1
 
@@ -235,14 +235,10 @@ def read_figures(text: str, names) -> dict[str, float]:
     A figure printed twice, or not as one number, fails.
     """
     found = {}
-    for name in names:
-        values = re.findall(rf"^{re.escape(name)} = (.*?)\s*$", text, re.M)
+    for name, values in printed(text, names, MeasureError).items():
         if len(values) > 1:
             raise MeasureError(f"{name} was printed {len(values)} times")
-        if values:
-            if not NUMBER.fullmatch(values[0]):
-                raise MeasureError(f"{name} is '{values[0]}', not a number")
-            found[name] = float(values[0])
+        found[name] = values[0]
     return found
 
 

@@ -18,12 +18,13 @@ import pathlib
 import re
 import sys
 
+from .printed import printed
+
 FIGURES = ("overshoot_pct", "vout_min_v", "ilim_ma", "end_ok")
 OVERSHOOT_MAX = 35.0
 UNDERSHOOT_MIN = -0.3
 BAND = (42.5, 57.5)
 
-FIGURE_LINE = re.compile(r"^(\w+) = (.*)$", re.M)
 NOTE_LINE = re.compile(r"^powerup case \d+: .*$", re.M)
 FAULTS = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|transient op started", re.I)
 
@@ -65,15 +66,10 @@ def read_run(log: pathlib.Path, corner: str, case: int) -> Run:
     if fault:
         raise RunError(f"{log}: {fault.group(0)!r}")
     figures: dict[str, float] = {}
-    for name, value in FIGURE_LINE.findall(text):
-        if name not in FIGURES:
-            continue
-        if name in figures:
+    for name, values in printed(text, FIGURES, RunError).items():
+        if len(values) > 1:
             raise RunError(f"{log}: {name} printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise RunError(f"{log}: {name} = {value!r} is not a number") from None
+        figures[name] = values[0]
     if "end_ok" not in figures:
         raise RunError(f"{log}: no end_ok, so the case did not finish")
     if figures["end_ok"] not in (0.0, 1.0):
