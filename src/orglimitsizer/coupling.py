@@ -13,6 +13,8 @@ import itertools
 import pathlib
 import sys
 
+from .rcgroups import net_of, spice_cards
+
 GROUND = {"vss", "0"}
 
 
@@ -26,10 +28,6 @@ class Figures:
     pairs: int               # pairs of nets that such capacitors join
 
 
-def net_of(node: str) -> str:
-    return node.split("__", 1)[0]
-
-
 def netlist_figures(path: pathlib.Path) -> Figures:
     """Count the elements, nodes and couplings of one extracted subcircuit; any line it cannot read is an error."""
     text = pathlib.Path(path).read_text()
@@ -37,10 +35,8 @@ def netlist_figures(path: pathlib.Path) -> Figures:
     nodes: set[str] = set()
     pairs: set[tuple[str, str]] = set()
     inside = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for number, words in spice_cards(str(path), text.splitlines()):
+        line = " ".join(words)
         head = words[0].lower()
         if head == ".subckt":
             inside = True
