@@ -74,7 +74,8 @@ corner, and are not tests either:
     make ampgain    # open-loop gain, offset and bias currents of ols_ctrl, and gm1 RF
     make turnoff    # enable into the hard short through 20 uH, then the ramped turn-off,
                     # and EN falling inside an IBIAS dropout
-    make offset     # the amplifier's input offset over 40 mismatch seeds of the kit at tt
+    make offset     # the amplifier's input offset over 40 mismatch seeds of the kit at tt, and the
+                    # limit's slope against it on the extracted halves, into design/offset.toml
 
 The sign-off runs three cases of the `powerup` bench at tt, ss_cold and
 ff_hot. Its long form, all 19 cases at all seven corners on the extracted
